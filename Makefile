@@ -1,4 +1,4 @@
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK
 PYTHON ?= python3
 CONFIG := signoff/rocca_tally.toml
@@ -32,8 +32,10 @@ main: netlists rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlists rtl
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: netlists rtl test signoff
 

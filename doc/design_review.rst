@@ -1,0 +1,99 @@
+Design review findings
+======================
+
+The plan was reviewed before design by reviewers who saw only the requirements and the plan,
+and a second reading of the plan and the specification added three cases. Each finding below
+was worked as a concrete failing case. The last column names the test or run that covers it
+today, or what still has to come. Rows marked *open* stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A test switch with its gate at VDD = 1.08 V (ss_cold) has Vgs 0.68 V at vmeas 0.4 V, below
+       the hv threshold plus body effect. The plate lags vmeas by about 20 mV at the trip and the
+       ratio error reaches 2.5 to 4.3 %.
+     - blocker
+     - boost pumps a reservoir to about 2 x VDD and each test switch gate is driven to it by
+       its own lshift.
+     - meas at every corner with three mismatch samples prints trip_lag_mv for each unit.
+       The switch deck with the threshold shifted by +-3 sigma at ss_cold is *open*.
+   * - R2
+     - The measured unit's own lv NMOS top-plate switches leak 330 pA each into the charge node
+       at ff_hot, a third of the charge current, and their spread gives 0.6 to 3 % ratio error.
+     - blocker
+     - Top-plate switches are lv PMOS only, held off with the gate at VDD. Leakage is budgeted
+       as the sum over every device on the node, at most 5 % of the charge current.
+     - leak at ff_hot (project row ``leak``) holds the node at 0, 0.2 and 0.4 V.
+   * - R3
+     - isrc switched on only 16 clocks before the first ramp leaves its 2 nA mirror gate
+       settling with a time constant of about 2 us at 85 C, so the first count reads up to 29 %
+       high.
+     - major
+     - isrc is always biased. In normal mode the closed discharge switch sinks its current.
+     - meas enters test mode from a normal-mode state, aborts during the first unit and
+       enters again.
+   * - R4
+     - Selects change on the rising edge that ends phase 2, racing clkgen. A bottom plate can
+       move while its top plate is still on the summing node, injecting up to 0.75 of a step.
+       An asynchronous RST_N can do the same anywhere in phase 2.
+     - major
+     - Selects and every state that RST_N forces pass latches in spare_mux that are transparent
+       only while P2 is low.
+     - main_tt (modulator at tt with TEST_EN raised at clock 64). The swap-stress run with a
+       raised IREF, a unit return, an abort and RST_N in phase 2 is *open*.
+   * - R5
+     - A three-clock abort cannot finish an 11-bit word already being shifted.
+     - minor
+     - A finished count always shifts out whole, with CNT_VALID high for exactly 11 clocks. The
+       three-clock limit applies to the selects and the discharge switch.
+     - The Icarus smoke test (tests/test_seq.py) aborts during a count and accepts only strobes
+       of 0 or 11 clocks. The full seq_bench with TEST_EN falling at every clock is *open*.
+   * - R6
+     - The meas transient with every DAC unit, clkgen and the bridges switching costs 28 minutes
+       to hours a run, so CI cannot close.
+     - blocker
+     - meas holds the loop's switches in their test states and simulates only the charge path,
+       boost, lshift and meas_cmp.
+     - The CPU time of meas is printed by every run and recorded in the README.
+   * - R7
+     - A 1 uA ideal ramp timed at vmeas leaves the plate behind when the switch is weak, so the
+       node-capacitance reference was ill-defined.
+     - major
+     - The node capacitance is the charge from 0 to 0.4 V of the joined node, integrated from
+       .ac at several bias points of the same netlist, corner and sample.
+     - meas prints the count ratio against this capacitance ratio for every unit
+       (tally/nodecap.py and its tests).
+   * - S1
+     - The SNDR and SFDR tone near fs/80 puts its second harmonic on the band edge and its third
+       at 750 kHz, outside the 500 kHz band, so a -55 dBc third harmonic would leave the row at
+       about 68 dB.
+     - major
+     - sndr_peak_db uses a coherent tone at bin 41 of 2^14 points (50.0 kHz), sfdr_median_db
+       one at bin 163 of 2^16 points (49.7 kHz), and SFDR is searched over the whole band up to
+       500 kHz.
+     - The model is not built yet (*open*). The rule is part of the model's description in the
+       README.
+   * - S2
+     - Shot noise of the 2 nA charge current gives about 0.25 % rms on a single-shot ratio, so
+       about one estimate in ten falls outside +-0.4 % from noise alone. ngspice devices are
+       silent in transient, so the ratio row cannot see it.
+     - major
+     - The host averages the counts of at least 16 test sweeps before forming e'. The ratio
+       budget gets a noise line, estimated from .noise and labelled as an estimate.
+     - The averaging rule is in the README. The .noise estimate of the charge path is *open*.
+   * - S3
+     - The ratio bench freezes the loop, but in use the other 14 active units switch beside the
+       measured plate. A net coupling of 1.4 fF from bottom plates up to 0.3 V from VCM uses the
+       whole 0.4 % limit.
+     - major
+     - meas on the extracted array switches the other units with a recorded conversion for at
+       least one unit and its spare on each side, under the same 0.4 % limit, and the coupling
+       is budgeted.
+     - Needs the drawn array (*open*).
