@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -73,28 +72,38 @@ def stdcell_supplement(netlist_text, *sources):
     return "\n".join(blocks) + "\n"
 
 
-def run_ngspice(deck_path, log_path, timeout_s=3600):
-    """Batch run in the deck's folder; returns the CPU seconds it took."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log_path, "w") as log:
+FATAL = ("Simulation interrupted", "Timestep too small", "run simulation(s) aborted",
+         "Unable to open input file", "mismatched XSPICE/co-simulator", "failed!",
+         "Could not find", "unknown subckt", "Too few parameters", "too few nodes")
+
+
+def run_ngspice(*decks, timeout_s=7200):
+    """Batch runs side by side, one process a deck; returns the CPU seconds of each."""
+    running = []
+    for deck in decks:
+        deck = Path(deck)
+        log = open(deck.with_suffix(".log"), "w")
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                   stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        running.append((deck, log, process))
+    seconds, errors = [], []
+    for deck, log, process in running:
         try:
-            result = subprocess.run(
-                ["ngspice", "-b", Path(deck_path).name],
-                cwd=Path(deck_path).parent, stdout=log, stderr=subprocess.STDOUT,
-                timeout=timeout_s,
-            )
-        except subprocess.TimeoutExpired as error:
-            raise BenchError(f"ngspice timed out on {deck_path}") from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = Path(log_path).read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exit {result.returncode} on {deck_path}; see {log_path}")
-    for fatal in ("Simulation interrupted", "Timestep too small", "run simulation(s) aborted",
-                  "Unable to open input file", "mismatched XSPICE/co-simulator", "failed!",
-                  "Could not find", "unknown subckt", "Too few parameters"):
-        if fatal in text:
-            raise BenchError(f"ngspice reported '{fatal}' on {deck_path}; see {log_path}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+            _, status, usage = os.wait4(process.pid, 0)
+        except ChildProcessError:
+            status, usage = None, None
+        log.close()
+        code = os.waitstatus_to_exitcode(status) if status is not None else process.wait(timeout_s)
+        text = deck.with_suffix(".log").read_text(errors="replace")
+        if code != 0:
+            errors.append(f"ngspice exit {code} on {deck}")
+        for fatal in FATAL:
+            if fatal in text:
+                errors.append(f"ngspice reported '{fatal}' on {deck}")
+        seconds.append(usage.ru_utime + usage.ru_stime if usage else float("nan"))
+    if errors:
+        raise BenchError("; ".join(errors) + " (see the .log beside each deck)")
+    return seconds
 
 
 def read_wrdata(path, names):

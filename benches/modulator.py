@@ -33,10 +33,12 @@ DECK = """\
 .include {root}/spice/modulator.spice
 .include {root}/spice/rocca_tally.spice
 .model seq_cosim d_cosim(simulation="ivlng" sim_args=["seq.vvp"])
-.options method=gear reltol=1e-4
+.options reltol=2e-3
 
 * supply and references at the pins
-vvdd vdd 0 {{vdd}}
+* The supply ramps up with the clock running: the whole circuit has no DC operating point
+* that ngspice can find, and a step from zero stalls the time step at the references.
+vvdd vdd 0 pwl(0 0 100n {{vdd}})
 vvrefp vrefp_s 0 {{vrefp}}
 rvrefp vrefp_s vrefp 5
 vvrefn vrefn_s 0 {{vrefn}}
@@ -76,7 +78,9 @@ cdone done 0 50f
 .control
 save v(clk) v(inp_s) v(inn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 + v(vdd) v(vrefp) v(vrefn) v(vcm) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(xip.sel0) v(xip.dis)
-tran 50p {tstop} 0 0.5n
+* XSPICE would cut trtol to 1 for the whole circuit, doubling the time points.
+set xtrtol=7
+tran 50p {tstop} 0 2.5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata {data} v(clk) v(inp_s) v(inn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
@@ -132,7 +136,7 @@ def analyse(data, vdd):
 
     pins = {}
     for name in SUPPLIES:
-        pins[name] = (data[f"v({name})"], -data[f"i(vv{name})"])
+        pins[name] = (data[f"v({name})"], -data[f"i(v{name})"])
     power = mean_power_mw(time, pins, CLK_DELAY + PERIOD * CLOCKS / 2, CLK_DELAY + PERIOD * CLOCKS)
     return error, power, codes, bubbles
 
@@ -149,13 +153,14 @@ def main():
     shutil.copy(image, folder / "seq.vvp")
     write_spiceinit(folder)
 
+    # the tt test-mode run goes side by side with the plain one
     runs = [False, True] if env["SIGNOFF_CORNER"] == "tt" else [False]
-    for test_mode in runs:
-        deck, data_path = build_deck(folder, env, env["SIGNOFF_CORNER"], test_mode)
-        seconds = run_ngspice(deck, folder / (deck.stem + ".log"))
+    built = [build_deck(folder, env, env["SIGNOFF_CORNER"], test_mode) for test_mode in runs]
+    seconds = run_ngspice(*[deck for deck, _ in built])
+    for test_mode, (deck, data_path), cpu in zip(runs, built, seconds):
         data = read_wrdata(data_path, [f"v({p})" for p in CODE_PINS] + [
             "v(clk)", "v(inp_s)", "v(inn_s)", "v(xip.sel0)", "v(xip.dis)",
-            *[f"v({s})" for s in SUPPLIES], *[f"i(vv{s})" for s in SUPPLIES]])
+            *[f"v({s})" for s in SUPPLIES], *[f"i(v{s})" for s in SUPPLIES]])
         error, power, codes, bubbles = analyse(data, vdd)
         np.savetxt(folder / (deck.stem + "_codes.txt"), codes, fmt="%d")
         if test_mode:
@@ -163,12 +168,12 @@ def main():
             if np.max(data["v(xip.sel0)"][late]) < 0.5 * vdd:
                 raise BenchError("TEST_EN was raised but unit P0 was never selected")
             print(f"test_mode_err_pct = {error:.4f}")
-            print(f"test_mode_cpu_s = {seconds:.1f}")
+            print(f"test_mode_cpu_s = {cpu:.1f}")
         else:
             print(f"track_err_pct = {error:.4f}")
             print(f"power_mw = {power:.4f}")
             print(f"code_bubbles = {bubbles}")
-            print(f"cpu_s = {seconds:.1f}")
+            print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

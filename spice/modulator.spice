@@ -40,13 +40,15 @@ xunit_N6 VDD VSS INN VREFN VREFP VCM S1N TOP_N6 BOT_N6 DU_N6 ISO_N6 P1 P1B P1E P
 xunit_NS VDD VSS INN VREFN VREFP VCM S1N TOP_NS BOT_NS DU_NS ISO_NS P1 P1B P1E P1EB P2 P2B dac_unit
 
 * first integrator
-* ci1 is seven units in parallel, so a1 = 1 tracks the unit capacitor over corners
-xota1 VDD VSS S1P S1N V1P V1N VCM IB_OTA1 P1 P1B P2 P2B ota
-xci1p S1P V1N cap_cmim w=12.33e-6 l=12.33e-6 m=7
-xci1n S1N V1P cap_cmim w=12.33e-6 l=12.33e-6 m=7
+* Bottom-plate sampling on the units makes this a non-inverting integrator, so v1 is taken
+* from the output that faces the P-side summing node through ci1.
+* ci1 is seven units in parallel, so a1 = 1 tracks the unit capacitor over corners.
+xota1 VDD VSS S1P S1N V1N V1P VCM IB_OTA1 P1 P1B P2 P2B ota
+xci1p S1P V1P cap_cmim w=12.33e-6 l=12.33e-6 m=7
+xci1n S1N V1N cap_cmim w=12.33e-6 l=12.33e-6 m=7
 
 * second integrator
-* int2_sw dumps -cs2 (v1 - vcm) into the summing node, so v2 is taken from the opposite output
+* non-inverting as well, so v2 is taken from the output that faces the P-side summing node
 xint2 VDD VSS V1P V1N S2P S2N VCM P1 P1B P1E P1EB P2 P2B int2_sw
 xota2 VDD VSS S2P S2N V2N V2P VCM IB_OTA2 P1 P1B P2 P2B ota
 xci2p S2P V2P cap_cmim w=16.3e-6 l=16.3e-6 m=1

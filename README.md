@@ -1,0 +1,77 @@
+# rocca-tally
+
+rocca-tally is a 3-bit second-order switched-capacitor delta-sigma modulator IP for the receive
+path of a narrowband powerline modem, in IHP SG13G2 at 1.2 V. It samples at 20 MS/s with an
+oversampling ratio of 20 over a 500 kHz band. A production test mode measures every DAC unit
+capacitor by the time a 2 nA current takes to charge it to 0.4 V, while a spare unit stands in
+for it in the loop, so the host can correct the output levels digitally.
+
+```
+INP/INN ---+---------------------------------------------------------------+
+           |                                                               v
+           +--> dac_unit x16 --> dac_array --> int1 --> int2 --> ff_sum --> flash --> D[6:0]
+                    ^                | VMEAS     |  v1 -----------------^     ^         |
+                    |                |           +---------------------------+         |
+                    +-- spare_mux <--+------------------ thermometer code -------------+
+                    ^                v
+ TEST_EN, RST_N --> seq <-- meas_cmp <-- VMEAS <-- isrc <-- IREF        CLK --> clkgen --> phases
+                     |                     ^ VREF_MEAS                  CLK --> boost --> lshift x16
+                     +--> CNT_SDO, CNT_VALID, TEST_DONE, unit selects, discharge
+```
+
+The loop is a feedforward cascade of two delaying integrators with a delay-free 3-bit flash, so
+the signal transfer is one and the noise transfer is (1 - z^-1)^2. The input is sampled on the
+DAC units themselves, seven active 230 fF cap_cmim units a side plus a spare.
+
+## Results
+
+RESULTS_TABLE
+
+Every figure above comes from the schematic on transistors unless the table says otherwise.
+Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their
+reasons, and CI prints that list.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | netlists the xschem cells, compiles the sequencer and runs the whole circuit at typical |
+| `make check` | runs the pytest suite and `signoff run` on every configuration in `signoff/` |
+
+Both need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with the XSPICE code models and
+d_cosim, xschem, Icarus Verilog and the `signoff` command. `signoff` is the project's sign-off
+tool: it runs the benches at the corners of `signoff/rocca_tally.limits.toml` and judges every
+row. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed is on the pending list.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | one supply for analog and logic |
+| INP, INN | in | VCM +- 0.3 V at full scale | differential input |
+| VREFP, VREFN, VCM | in | 0.9, 0.3, 0.6 V | references |
+| IBIAS | in | 10 uA into the pin | bias reference current |
+| CLK | in | 20 MHz, 50 % | sampling clock, high in the sampling phase |
+| D[6:0] | out | CMOS | thermometer code, valid 3 ns after CLK falls, sampled by the host on the rising edge |
+| TEST_EN | in | CMOS, asynchronous | test mode while high |
+| RST_N | in | CMOS, asynchronous assert | sequencer reset |
+| IREF | in | 2 nA drawn out of the pin | measurement reference current |
+| VREF_MEAS | in | 0.4 V | measurement threshold |
+| CNT_SDO, CNT_VALID | out | CMOS | count bits, MSB first, and their strobe |
+| TEST_DONE | out | CMOS | all sixteen counts sent |
+
+TEST_SECTION
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells, one xschem schematic a cell, with the reason for each size beside the device |
+| `spice/` | the levels above: `modulator.spice` and `rocca_tally.spice` |
+| `rtl/` | the sequencer in SystemVerilog |
+| `benches/` | ngspice decks and the command benches of the sign-off configuration |
+| `tally/` | measurement code: decimation, tracking error, power, counts, node capacitance |
+| `tests/` | pytest suite, its own inputs in `tests/cases/` |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design review findings and design failures |
