@@ -1,0 +1,50 @@
+"""Unit counts from the measurement comparator's latched output."""
+
+import numpy as np
+
+COUNT_LIMIT = 2047
+
+
+def edge_levels(samples, vdd):
+    """Logic levels of the comparator output sampled at successive rising clock edges.
+
+    A sample between 20% and 80% of VDD is neither level and raises, because the
+    sequencer would read it as an unknown.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size == 0:
+        raise ValueError("no comparator samples")
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise ValueError(f"bad supply {vdd}")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("comparator samples are not finite")
+    high = samples > 0.8 * vdd
+    low = samples < 0.2 * vdd
+    unknown = np.flatnonzero(~(high | low))
+    if unknown.size:
+        k = int(unknown[0])
+        raise ValueError(f"comparator output {samples[k]:.3f} V at edge {k} is neither level")
+    return high.astype(int)
+
+
+def count_after(levels, release, stop=None, limit=COUNT_LIMIT):
+    """Rising edges after the release edge at which the output is still 0.
+
+    `levels[k]` is the output seen at edge k and the discharge switch opens just after
+    edge `release`. The first edge that sees a 1 ends the count, which saturates at
+    `limit`. A count that neither trips nor saturates before edge `stop` (or the end of
+    the record) raises, because its value is unknown.
+    """
+    levels = np.asarray(levels)
+    if levels.ndim != 1 or not np.all((levels == 0) | (levels == 1)):
+        raise ValueError("levels must be a sequence of 0 and 1")
+    end = levels.size if stop is None else min(int(stop), levels.size)
+    if not 0 <= release < end:
+        raise ValueError(f"release edge {release} outside the record of {end} edges")
+    window = levels[release + 1:end]
+    ones = np.flatnonzero(window == 1)
+    if ones.size and ones[0] < limit:
+        return int(ones[0])
+    if window.size >= limit:
+        return limit
+    raise ValueError(f"no trip within the {window.size} edges after edge {release}")
