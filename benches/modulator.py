@@ -138,7 +138,7 @@ def analyse(data, vdd):
     for name in SUPPLIES:
         pins[name] = (data[f"v({name})"], -data[f"i(v{name})"])
     power = mean_power_mw(time, pins, CLK_DELAY + PERIOD * CLOCKS / 2, CLK_DELAY + PERIOD * CLOCKS)
-    return error, power, codes, bubbles
+    return error, power, codes, inputs, bubbles
 
 
 def main():
@@ -161,8 +161,9 @@ def main():
         data = read_wrdata(data_path, [f"v({p})" for p in CODE_PINS] + [
             "v(clk)", "v(inp_s)", "v(inn_s)", "v(xip.sel0)", "v(xip.dis)",
             *[f"v({s})" for s in SUPPLIES], *[f"i(v{s})" for s in SUPPLIES]])
-        error, power, codes, bubbles = analyse(data, vdd)
-        np.savetxt(folder / (deck.stem + "_codes.txt"), codes, fmt="%d")
+        error, power, codes, inputs, bubbles = analyse(data, vdd)
+        np.savetxt(folder / (deck.stem + "_samples.txt"), np.column_stack([codes, inputs]),
+                   fmt=["%d", "%.6e"], header="code input_diff_v")
         if test_mode:
             late = data["time"] > TEST_CLOCK * PERIOD
             if np.max(data["v(xip.sel0)"][late]) < 0.5 * vdd:

@@ -193,7 +193,9 @@ cf11 f11 xota11.vctl 1
 vf12 f12 0 dc 0 ac 1
 cf12 f12 xota12.vctl 1
 
-.options method=gear reltol=1e-4
+* every node gets 1e12 ohm to ground because the spare top plates and other switch-isolated
+* nodes are held only by leakage, and at ss_cold the operating point fails without it
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 ac dec 40 1e5 10e9

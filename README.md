@@ -61,7 +61,42 @@ that everything that failed is on the pending list.
 | CNT_SDO, CNT_VALID | out | CMOS | count bits, MSB first, and their strobe |
 | TEST_DONE | out | CMOS | all sixteen counts sent |
 
-TEST_SECTION
+## Test mode
+
+While TEST_EN is high the sequencer measures the units in the order P0 to P6, P spare, N0 to N6,
+N spare. TEST_EN passes two flops, so the first unit is selected on the third rising CLK edge.
+A selected unit has both top-plate switches open, its bottom plate at VSS and its test switch
+closed at the boost level, while the spare takes over its thermometer bit. The selects pass
+latches in spare_mux that are open only while P2 is low, so a swap always begins with a
+sampling phase. The discharge switch is held for 16 clocks, then the rising CLK edges are counted
+until meas_cmp reports VMEAS above VREF_MEAS. The count saturates at 2047, which also ends the
+unit.
+
+| event | timing |
+|---|---|
+| first select after TEST_EN rises | third rising edge |
+| discharge | 16 clocks from the select |
+| count | rising edges after the release at which meas_cmp's latched output is still low |
+| CNT_SDO, CNT_VALID | the finished 11-bit count, MSB first, CNT_VALID high for exactly 11 clocks during the next discharge |
+| TEST_DONE | high after the sixteenth count has been shifted out, until TEST_EN falls |
+| abort | TEST_EN falling returns the selects and closes the discharge switch within three clocks; a word already being shifted is finished and no later count is sent |
+
+In normal mode the discharge switch holds VMEAS at VSS and sinks the isrc current, so isrc is
+never switched and entering test mode moves no bias node. The conversion goes on throughout.
+
+The host forms e'_j = a_j / a_spare - 1 on each side and corrects output level k by the summed
+estimates of the units that level switches. Shot noise of the 2 nA charge current is estimated
+at about 0.25 % rms on a single-sweep ratio, which ngspice cannot show because its devices are
+silent in transient. The host must therefore average the counts of at least 16 sweeps before it
+forms e'_j.
+
+## Model
+
+The real-number model is not built yet. Its figures are defined so that the distortion they
+look for falls inside the band. sndr_peak_db uses a coherent tone at bin 41 of 2^14 points
+(50.0 kHz) and sfdr_median_db a coherent tone at bin 163 of 2^16 points (49.7 kHz). SFDR is the
+largest spur searched over the whole band up to 500 kHz, so the second and third harmonics are
+both seen.
 
 ## Layout of the repository
 
