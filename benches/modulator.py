@@ -50,6 +50,14 @@ iiref iref 0 {{iref}}
 vvmeas vmeas_s 0 {{vref_meas}}
 rvmeas vmeas_s vref_meas 1k
 
+* pad and ESD capacitance, estimated
+* Without it a reference pin is held by 5 ohm alone, and the DAC switching stalls the time step there.
+cpad_vrefp vrefp 0 1p
+cpad_vrefn vrefn 0 1p
+cpad_vcm vcm 0 1p
+cpad_inp inp 0 1p
+cpad_inn inn 0 1p
+
 * input tone and clock through their source impedance
 vinp inp_s 0 sin({{vcm}} {amplitude} {fin} 0 0 0)
 rinp inp_s inp 100
