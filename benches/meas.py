@@ -11,8 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from benchlib import BenchError, environment, fail, run_ngspice, write_spiceinit
-from tally.counts import count_after, edge_levels
+from tally.counts import count_in_window, edge_levels
 from tally.nodecap import capacitance_from_ac, charge_capacitance
+from tally.schedule import clocks_run, gated_clock, trip_edge
 
 PERIOD = 50e-9
 CLK_DELAY = 1e-9
@@ -22,8 +23,15 @@ NORMAL_CLOCKS = 40
 DISCHARGE_CLOCKS = 16
 ABORT_AFTER = 300
 ABORT_CLOCKS = 5
-WINDOW = 1400
+RAMP_SPACING = 1500
+# meas_cmp trips about 4 mV above VREF_MEAS at tt, some 11 clocks after the predicted
+# crossing, so the trip window reaches further past the prediction than before it.
+LEAD_CLOCKS = 5
+FRESH_CLOCKS = 3
+AFTER_TRIP = 18
+AROUND_SWITCH = (1, 2)
 TAIL_CLOCKS = 4
+RAMP_TMAX = 2e-6
 AC_FREQUENCY = 1e5
 BIAS_POINTS = [0.0, 0.1, 0.2, 0.3, 0.4]
 
@@ -82,6 +90,7 @@ class Schedule:
         self.level["dis"] = 1
         self.initial = dict(self.level)
         self.releases = []
+        self.windows = []
 
     def set(self, edge, **levels):
         for name, value in levels.items():
@@ -97,6 +106,11 @@ class Schedule:
             levels[f"iso_{other}"] = isolation[other]
             levels[f"tst_{other}"] = int(other == unit)
         self.set(edge, **levels)
+        self.windows.append((edge - AROUND_SWITCH[0], edge + AROUND_SWITCH[1]))
+
+    def release(self, edge):
+        self.set(edge, dis=0)
+        self.windows.append((edge - AROUND_SWITCH[0], edge + AROUND_SWITCH[1]))
 
     def pwl(self, name, vdd):
         start = CLK_DELAY + SELECT_DELAY
@@ -107,25 +121,56 @@ class Schedule:
             points.append((t, value * vdd))
             points.append((t + EDGE, new * vdd))
             value = new
-        return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+        return points
 
 
-def build_schedule():
+def release_time(edge):
+    return CLK_DELAY + SELECT_DELAY + edge * PERIOD
+
+
+def build_schedule(ramps=None):
+    """The whole test sequence, from normal mode through an abort to all sixteen units.
+
+    Without `ramps` the units are spaced far apart for the ramp pass. With the ramp
+    time of each unit (release to crossing) every unit gets a clock window around its
+    predicted trip, and the next unit is selected as the window closes.
+    """
     plan = Schedule()
     edge = NORMAL_CLOCKS
+    plan.windows.append((0, edge))
     plan.select(edge, UNITS[0])
-    plan.set(edge + DISCHARGE_CLOCKS, dis=0)
+    plan.release(edge + DISCHARGE_CLOCKS)
     edge += DISCHARGE_CLOCKS + ABORT_AFTER
     plan.select(edge)
     edge += ABORT_CLOCKS
+    plan.windows.append((edge - ABORT_CLOCKS, edge))
+
     for unit in UNITS:
         plan.select(edge, unit)
         release = edge + DISCHARGE_CLOCKS
-        plan.set(release, dis=0)
-        plan.releases.append((unit, release, release + WINDOW))
-        edge = release + WINDOW
+        plan.release(release)
+        if ramps is None:
+            plan.releases.append((unit, release, None))
+            edge = release + RAMP_SPACING
+            continue
+        trip = trip_edge(release_time(release) + ramps[unit], PERIOD, CLK_DELAY)
+        first, last = trip - LEAD_CLOCKS, trip + AFTER_TRIP
+        if first <= release + AROUND_SWITCH[1]:
+            raise BenchError(f"unit {unit} predicted to trip {trip - release} edges after its release")
+        plan.windows.append((first, last))
+        plan.releases.append((unit, release, (first, last)))
+        edge = last
+
     plan.select(edge)
-    return plan, edge + TAIL_CLOCKS
+    stop = edge + TAIL_CLOCKS
+    plan.windows.append((edge, stop))
+    return plan, stop
+
+
+def pwl_text(points, per_line=6):
+    pairs = [f"{t:.7e} {v:.4g}" for t, v in points]
+    rows = [" ".join(pairs[k:k + per_line]) for k in range(0, len(pairs), per_line)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
 
 
 DECK_HEAD = """\
@@ -152,7 +197,7 @@ iiref iref 0 {{iref}}
 {bias}
 
 * clock through its source impedance
-vclk clk_s 0 pulse(0 {{vdd}} {clk_delay} {edge} {edge} {high} {period})
+{clock}
 rclk clk_s clk 100
 
 * loop switches frozen in phase 1
@@ -170,7 +215,7 @@ DECK_CONTROL = """\
 .control
 set num_threads=1
 save v(cmp_out) v(vmeas) v(lag) v(vboost)
-tran {period} {tstop} 0 {period}
+tran {period} {tstop} 0 {tmax}
 meas tran vboost_mean avg v(vboost) from={settled} to={tstop}
 set boost_level = $&vboost_mean
 {lag_meas}
@@ -189,6 +234,16 @@ alter vdis dc = 0
 .end
 """
 
+RAMP_CONTROL = """\
+.control
+set num_threads=1
+save v(vmeas)
+tran {period} {tstop} 0 {tmax}
+{cross_meas}
+.endc
+.end
+"""
+
 
 def bias_block(netlist_text):
     if re.search(r"^\.subckt bias\s", netlist_text, re.M | re.I):
@@ -200,16 +255,18 @@ def bias_block(netlist_text):
     return "iib_meas vdd ib_meas {ibias}"
 
 
-def build_deck(env, plan, tstop, netlist_text):
+def build_deck(env, plan, tstop, netlist_text, ramp_pass=False):
     vdd = env["SIGNOFF_VDD"]
-    lines = [DECK_HEAD.format(
-        title=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"], bias=bias_block(netlist_text),
-        clk_delay=f"{CLK_DELAY:.3e}", edge=f"{EDGE:.3e}", high=f"{PERIOD / 2 - EDGE:.4e}",
-        period=f"{PERIOD:.3e}")]
+    if ramp_pass:
+        clock = "vclk clk_s 0 dc 0"
+    else:
+        clock = "vclk clk_s 0 " + pwl_text(gated_clock(plan.windows, PERIOD, CLK_DELAY, EDGE, vdd))
+    lines = [DECK_HEAD.format(title=env["SIGNOFF_CORNER"] + (" ramp pass" if ramp_pass else ""),
+                              header=env["SIGNOFF_HEADER"], bias=bias_block(netlist_text), clock=clock)]
 
     lines.append("* selects and discharge from the sequencer's latches")
     for name in plan.events:
-        lines.append(f"v{name} {name}_s 0 dc {plan.initial[name] * vdd:.4g} pwl({plan.pwl(name, vdd)})")
+        lines.append(f"v{name} {name}_s 0 dc {plan.initial[name] * vdd:.4g} {pwl_text(plan.pwl(name, vdd))}")
         lines.append(f"r{name} {name}_s {name} 100")
 
     lines.append("\n* unit switches, shifters and the array")
@@ -245,9 +302,18 @@ def build_deck(env, plan, tstop, netlist_text):
     lines.append("vhold hold_s 0 dc 0 ac 1")
     lines.append("rhold hold_s vmeas 1e15")
     lines.append(f"vbhold bhold_s 0 dc {2 * vdd:.4g}")
-    lines.append("rbhold bhold_s vboost 1e15")
+    lines.append(f"rbhold bhold_s vboost {'1k' if ramp_pass else '1e15'}")
 
     vref = env["vref_meas"]
+    if ramp_pass:
+        cross = []
+        for unit, release, _ in plan.releases:
+            cross.append(f"meas tran cross_{unit} when v(vmeas)={vref:.4g} rise=1 from={release_time(release):.7e}")
+            cross.append(f"echo ramp_{unit} $&cross_{unit}")
+        lines.append(RAMP_CONTROL.format(period=f"{PERIOD:.3e}", tstop=f"{tstop:.6e}",
+                                         tmax=f"{RAMP_TMAX:.3e}", cross_meas="\n".join(cross)))
+        return "\n".join(lines)
+
     lag = []
     for unit, release, _ in plan.releases:
         t_release = CLK_DELAY + release * PERIOD + 2e-9
@@ -272,7 +338,7 @@ def build_deck(env, plan, tstop, netlist_text):
             ac.append(f"echo acimag_{unit}_{k} $&yin")
 
     lines.append(DECK_CONTROL.format(
-        period=f"{PERIOD:.3e}", tstop=f"{tstop:.6e}", settled=f"{tstop - 20 * PERIOD:.6e}",
+        period=f"{PERIOD:.3e}", tstop=f"{tstop:.6e}", tmax=f"{RAMP_TMAX:.3e}", settled=f"{tstop - 20 * PERIOD:.6e}",
         lag_meas="\n".join(lag), ac_runs="\n".join(ac)))
     return "\n".join(lines)
 
@@ -323,19 +389,41 @@ def main():
     netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
     (folder / "cells.spice").write_text(unit_caps(netlist_text))
 
+    # ramp pass
     plan, last_edge = build_schedule()
+    deck = folder / "ramp.sp"
+    deck.write_text(build_deck(env, plan, last_edge * PERIOD, netlist_text, ramp_pass=True))
+    cpu = run_ngspice(deck)[0]
+    crossings = read_log_values((folder / "ramp.log").read_text(errors="replace"), "ramp_")
+    ramps = {}
+    for unit, release, _ in plan.releases:
+        crossing = crossings.get(unit)
+        ramps[unit] = crossing[0] - release_time(release) if crossing else float("nan")
+        if not 0 < ramps[unit] < (RAMP_SPACING - 1) * PERIOD:
+            raise BenchError(f"unit {unit} did not reach VREF_MEAS in the ramp pass: {crossing}")
+
+    # The clock runs only in windows around select changes, releases and the predicted
+    # trips, and rests low elsewhere. Every clock edge costs seconds of CPU time on the
+    # PSP devices, and a run with the clock free would take about 18 hours.
+    plan, last_edge = build_schedule(ramps)
     tstop = last_edge * PERIOD
     deck = folder / "meas.sp"
     deck.write_text(build_deck(env, plan, tstop, netlist_text))
-    cpu = run_ngspice(deck)[0]
+    cpu += run_ngspice(deck)[0]
     log = (folder / "meas.log").read_text(errors="replace")
 
-    levels = edge_levels(read_edges(folder / "edges.txt"), env["SIGNOFF_VDD"])
+    # levels only where the clock ran, since the held latch reads nothing new elsewhere
+    samples = read_edges(folder / "edges.txt")
+    levels = np.zeros(samples.size, dtype=int)
     counts = {}
-    for unit, release, stop in plan.releases:
-        counts[unit] = count_after(levels, release, stop)
-        if counts[unit] >= stop - release - 1:
-            raise BenchError(f"unit {unit} did not trip inside its window of {stop - release} clocks")
+    miss = 0
+    for unit, release, (first, last) in plan.releases:
+        try:
+            levels[first + 1:last + 1] = edge_levels(samples[first + 1:last + 1], env["SIGNOFF_VDD"])
+            counts[unit] = count_in_window(levels, release, first, last, FRESH_CLOCKS)
+        except ValueError as error:
+            raise BenchError(f"unit {unit}: {error}") from error
+        miss = max(miss, abs(counts[unit] - (last - AFTER_TRIP - release - 1)))
 
     gates = read_log_values(log, "gate_")
     imag = read_log_values(log, "acimag_")
@@ -375,6 +463,9 @@ def main():
             raise BenchError(f"no trip lag for unit {unit}")
         print(f"trip_lag_mv = {1e3 * value[0]:.4f}")
     print(f"ratio_err_pct = {worst:.4f}")
+    print(f"prediction_miss_clocks = {miss}")
+    print(f"clocks_run = {clocks_run(plan.windows)}")
+    print(f"clocks_nominal = {last_edge}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -14,6 +14,15 @@ now starts its transient from a power-up state (``uic``) with the clock already 
 first two decimated outputs (40 clocks) are dropped from the tracking figure, which covers the
 start-up.
 
+Time step stalled at the reference pins
+---------------------------------------
+
+The first 256-clock run stopped at 7.95 us with ``timestep too small`` at VREFP, and an earlier
+start from zero stopped there at 76 ns. The bench held each reference pin through 5 ohm with no
+capacitance, so the charge of the DAC switches had nowhere to go but through femtosecond time
+constants. The bench now puts an estimated 1 pF of pad and ESD capacitance on every analog pin
+and ramps the supply up over 100 ns.
+
 Sequencer image not found by d_cosim
 ------------------------------------
 

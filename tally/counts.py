@@ -48,3 +48,25 @@ def count_after(levels, release, stop=None, limit=COUNT_LIMIT):
     if window.size >= limit:
         return limit
     raise ValueError(f"no trip within the {window.size} edges after edge {release}")
+
+
+def count_in_window(levels, release, first, last, lead=3, limit=COUNT_LIMIT):
+    """Count of a unit whose trip must fall inside the clock window [first, last).
+
+    With the clock held between windows, the sample at edge k is a fresh decision
+    only for first < k <= last. The trip must come after at least `lead` fresh
+    samples of 0, otherwise the window opened too late and the count is unknown.
+    """
+    levels = np.asarray(levels)
+    if levels.ndim != 1 or not np.all((levels == 0) | (levels == 1)):
+        raise ValueError("levels must be a sequence of 0 and 1")
+    if not 0 <= release < first < last < levels.size:
+        raise ValueError(f"release {release} and window [{first}, {last}) do not fit {levels.size} edges")
+    fresh = levels[first + 1:last + 1]
+    ones = np.flatnonzero(fresh == 1)
+    if not ones.size:
+        raise ValueError(f"no trip inside the clock window [{first}, {last}) after release {release}")
+    if ones[0] < lead:
+        raise ValueError(f"trip at edge {first + 1 + ones[0]} is within {lead} edges of the window start {first}")
+    trip = first + 1 + int(ones[0])
+    return min(trip - release - 1, limit)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tally.counts import COUNT_LIMIT, count_after, edge_levels
+from tally.counts import COUNT_LIMIT, count_after, count_in_window, edge_levels
 
 
 def test_levels_from_samples():
@@ -58,3 +58,36 @@ def test_bad_inputs_fail():
         count_after([0, 2, 1], 0)
     with pytest.raises(ValueError):
         count_after([0, 0, 1], 5)
+
+
+def test_count_inside_a_clock_window():
+    levels = np.zeros(200, dtype=int)
+    levels[150:] = 1
+    # released after edge 20: edges 21..149 see 0
+    assert count_in_window(levels, 20, 140, 155) == 129
+    assert count_in_window(levels, 20, 140, 155) == count_after(levels, 20)
+
+
+def test_trip_too_early_in_the_window_fails():
+    levels = np.zeros(200, dtype=int)
+    levels[150:] = 1
+    with pytest.raises(ValueError, match="within 3 edges"):
+        count_in_window(levels, 20, 147, 160)
+    with pytest.raises(ValueError, match="within 2 edges"):
+        count_in_window(levels, 20, 148, 160, lead=2)
+    assert count_in_window(levels, 20, 146, 160) == 129
+
+
+def test_trip_after_the_window_fails():
+    levels = np.zeros(200, dtype=int)
+    levels[150:] = 1
+    with pytest.raises(ValueError, match="no trip"):
+        count_in_window(levels, 20, 130, 149)
+    assert count_in_window(levels, 20, 130, 150) == 129
+
+
+def test_window_outside_the_record_fails():
+    with pytest.raises(ValueError):
+        count_in_window(np.zeros(50, dtype=int), 20, 40, 60)
+    with pytest.raises(ValueError):
+        count_in_window(np.zeros(50, dtype=int), 30, 20, 40)
