@@ -77,6 +77,16 @@ needed about 2.8 CPU seconds a clock (about 18 hours a run) against the plan's 2
 costs about 60 time points and 260 iterations for the meas_cmp decision, the pump and the 16 DAC
 units, which stay in the deck to hold the loop switches in their test states.
 
+The bench now runs the clock only where an edge matters: the normal-mode lead-in, a few clocks
+around every select change and discharge release, and a window around each unit's expected
+trip, taken from a first pass with the clock held. Time keeps its nominal 50 ns a clock, so a
+count is still an edge index. A run then takes about 25 CPU minutes, and it does not yet give a
+figure. meas_cmp trips about 4 mV above VREF_MEAS at tt, 11 clocks after the predicted crossing,
+and a mismatch sample moves the trip out of even a 23-clock window. In one tt sample the time
+step stalled at the bench node that holds the summing node, which has 100 ohm and no
+capacitance. Both are open: the trip must be predicted with the comparator's own threshold, and
+the held nodes need their real capacitance.
+
 Top-plate switch leakage at ff_hot
 ----------------------------------
 

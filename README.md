@@ -25,9 +25,37 @@ DAC units themselves, seven active 230 fF cap_cmim units a side plus a spare.
 
 ## Results
 
-RESULTS_TABLE
+All figures are simulations of the schematic on transistors (no layout is drawn yet). The
+block figures come from `signoff sim signoff/rocca_tally.toml BENCH --corner CORNER` runs of the
+current cells; the whole-circuit and charge-path figures come from the last whole `signoff run`,
+as CI runs it.
 
-Every figure above comes from the schematic on transistors unless the table says otherwise.
+| row | limit | tt | ss_cold | ss_hot | ff_hot | run |
+|---|---|---|---|---|---|---|
+| track: tracking error, % FS rms | at most 3 | TRACK_TT | TRACK_SSC | TRACK_SSH | TRACK_FFH | signoff run, modulator |
+| main_tt: the same with TEST_EN raised at clock 64 | at most 3 | MAIN_TT | | | | signoff run, modulator |
+| power, mW | at most 4.8 | POWER_TT | | | | signoff run, modulator |
+| psrr: worst of 10 mismatch samples, dB | at least 40 (stretch 50) | 62.7 | 62.6 | 59.3 | 62.8 | signoff sim ota_psrr --samples 10 |
+| settle, ns | at most 20 | 12.3 | 17.2 | 17.1 | 10.6 | signoff sim settle |
+| dm_stability, int1 / int2, deg | at least 45 | 70.9 / 101.1 | 73.6 / 100.6 | 73.4 / 99.5 | 66.6 / 102.6 | signoff sim ota_loop |
+| cm_stability, OTA1 / OTA2, deg | at least 45 | 62.9 / 68.5 | 65.8 / 69.7 | 61.7 / 67.4 | 57.8 / 64.4 | signoff sim ota_loop |
+| startup: clocks to 5 % of VBOOST | at most 100 | 14 | 21 | 19 | 12 | signoff sim boost |
+| leak (project row), % of 2 nA | at most 5 | 1.5 | | | 21.1, not met | signoff sim leak |
+| ratio, % | at most 0.4 | RATIO_TT | RATIO_SSC | RATIO_SSH | RATIO_FFH | signoff run, meas |
+| spare_count | 800 to 1300 | SPARE_TT | SPARE_SSC | SPARE_SSH | SPARE_FFH | signoff run, meas |
+| agree, sndr, sfdr | | model not built | | | | |
+
+The flash comparator's offset is 2.8 mV rms (three mismatch samples of seven comparators at tt,
+against 4 mV) and it decides within 0.97 ns at ss_cold and 0.87 ns at ss_hot (`signoff sim
+comparator`). clkgen keeps a 1.09 ns non-overlap gap and a 0.62 ns P1E lead at ff_hot, its
+smallest (`signoff sim clkgen`).
+
+## CPU time
+
+| bench | plan | measured |
+|---|---|---|
+| modulator, 256 clocks at tt | 10 min | The first run at tt, with the first-cut logic, did not finish in its 30-minute limit (about 52 CPU-s a clock). With the leaner logic a scratch run of the bench needed 13.6 CPU-s a clock. MOD_CPU |
+| meas, one sweep of 16 units | 6 min, 20 ms a clock | With the clock running through the sweep, 2.8 CPU-s a clock (about 18 hours a run, measured over 420 clocks with a raised bench current). The bench therefore runs the clock only around selects, releases and each expected trip. MEAS_CPU |
 Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their
 reasons, and CI prints that list.
 
