@@ -22,15 +22,17 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
      - blocker
      - boost pumps a reservoir to about 2 x VDD and each test switch gate is driven to it by
        its own lshift.
-     - meas at every corner with three mismatch samples prints trip_lag_mv for each unit.
-       The switch deck with the threshold shifted by +-3 sigma at ss_cold is *open*.
+     - meas prints trip_lag_mv for each unit at every corner and sample once it completes a
+       sweep, which it does not yet (*open*). The switch deck with the threshold shifted by
+       +-3 sigma at ss_cold is *open*.
    * - R2
      - The measured unit's own lv NMOS top-plate switches leak 330 pA each into the charge node
        at ff_hot, a third of the charge current, and their spread gives 0.6 to 3 % ratio error.
      - blocker
      - Top-plate switches are lv PMOS only, held off with the gate at VDD. Leakage is budgeted
        as the sum over every device on the node, at most 5 % of the charge current.
-     - leak at ff_hot (project row ``leak``) holds the node at 0, 0.2 and 0.4 V.
+     - leak at ff_hot (project row ``leak``) holds the node at 0, 0.2 and 0.4 V. It reads 21.1 %,
+       mostly from the lv PMOS switches themselves, so the row is *open*.
    * - R3
      - isrc switched on only 16 clocks before the first ramp leaves its 2 nA mirror gate
        settling with a time constant of about 2 us at 85 C, so the first count reads up to 29 %
@@ -38,7 +40,7 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
      - major
      - isrc is always biased. In normal mode the closed discharge switch sinks its current.
      - meas enters test mode from a normal-mode state, aborts during the first unit and
-       enters again.
+       enters again. The bench does not yet complete a sweep (*open*).
    * - R4
      - Selects change on the rising edge that ends phase 2, racing clkgen. A bottom plate can
        move while its top plate is still on the summing node, injecting up to 0.75 of a step.
@@ -61,15 +63,17 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
      - blocker
      - meas holds the loop's switches in their test states and simulates only the charge path,
        boost, lshift and meas_cmp.
-     - The CPU time of meas is printed by every run and recorded in the README.
+     - The plan's 20 ms a clock proved 150 times short with the kit's PSP models. The bench
+       now gates its clock to the edges that matter and prints its CPU time; it does not yet
+       complete a sweep (*open*).
    * - R7
      - A 1 uA ideal ramp timed at vmeas leaves the plate behind when the switch is weak, so the
        node-capacitance reference was ill-defined.
      - major
      - The node capacitance is the charge from 0 to 0.4 V of the joined node, integrated from
        .ac at several bias points of the same netlist, corner and sample.
-     - meas prints the count ratio against this capacitance ratio for every unit
-       (tally/nodecap.py and its tests).
+     - meas computes the capacitance this way for every unit (tally/nodecap.py and its tests)
+       and prints it against the count ratio once a sweep completes (*open*).
    * - S1
      - The SNDR and SFDR tone near fs/80 puts its second harmonic on the band edge and its third
        at 750 kHz, outside the 500 kHz band, so a -55 dBc third harmonic would leave the row at
