@@ -23,6 +23,12 @@ capacitance, so the charge of the DAC switches had nowhere to go but through fem
 constants. The bench now puts an estimated 1 pF of pad and ESD capacitance on every analog pin
 and ramps the supply up over 100 ns.
 
+The pad capacitance did not cure it everywhere. In the whole sign-off run the ss_cold run
+stopped at 56 ns, during the supply ramp, and the ss_hot run at 5.5 us, again at VREFP, both
+with ``timestep too small``. A 600 ns ss_cold run without the pad capacitance had gone through.
+The start-up and the reference nodes of the whole-circuit deck are still numerically fragile,
+so the row ``track`` stays open at the slow corners.
+
 Sequencer image not found by d_cosim
 ------------------------------------
 
