@@ -32,17 +32,17 @@ as CI runs it.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | run |
 |---|---|---|---|---|---|---|
-| track: tracking error, % FS rms | at most 3 | TRACK_TT | TRACK_SSC | TRACK_SSH | TRACK_FFH | signoff run, modulator |
-| main_tt: the same with TEST_EN raised at clock 64 | at most 3 | MAIN_TT | | | | signoff run, modulator |
-| power, mW | at most 4.8 | POWER_TT | | | | signoff run, modulator |
+| track: tracking error, % FS rms | at most 3 | 0.073 over the first 200 clocks, run stopped at 10.8 us | stopped at 56 ns | stopped at 5.5 us | stopped at 8.4 us | signoff run, modulator; not met |
+| main_tt: the same with TEST_EN raised at clock 64 | at most 3 | no figure, shares the stopped deck | | | | signoff run, modulator; not met |
+| power, mW | at most 4.8 | 2.95 over clocks 80 to 200 | | | | signoff run, modulator; not met |
 | psrr: worst of 10 mismatch samples, dB | at least 40 (stretch 50) | 62.7 | 62.6 | 59.3 | 62.8 | signoff sim ota_psrr --samples 10 |
 | settle, ns | at most 20 | 12.3 | 17.2 | 17.1 | 10.6 | signoff sim settle |
 | dm_stability, int1 / int2, deg | at least 45 | 70.9 / 101.1 | 73.6 / 100.6 | 73.4 / 99.5 | 66.6 / 102.6 | signoff sim ota_loop |
 | cm_stability, OTA1 / OTA2, deg | at least 45 | 62.9 / 68.5 | 65.8 / 69.7 | 61.7 / 67.4 | 57.8 / 64.4 | signoff sim ota_loop |
 | startup: clocks to 5 % of VBOOST | at most 100 | 14 | 21 | 19 | 12 | signoff sim boost |
 | leak (project row), % of 2 nA | at most 5 | 1.5 | | | 21.1, not met | signoff sim leak |
-| ratio, % | at most 0.4 | RATIO_TT | RATIO_SSC | RATIO_SSH | RATIO_FFH | signoff run, meas |
-| spare_count | 800 to 1300 | SPARE_TT | SPARE_SSC | SPARE_SSH | SPARE_FFH | signoff run, meas |
+| ratio, % | at most 0.4 | no figure | no figure | no figure | no figure | signoff run, meas; not met |
+| spare_count | 800 to 1300 | no figure | no figure | no figure | no figure | signoff run, meas; not met |
 | agree, sndr, sfdr | | model not built | | | | |
 
 The flash comparator's offset is 2.8 mV rms (three mismatch samples of seven comparators at tt,
@@ -54,10 +54,13 @@ smallest (`signoff sim clkgen`).
 
 | bench | plan | measured |
 |---|---|---|
-| modulator, 256 clocks at tt | 10 min | The first run at tt, with the first-cut logic, did not finish in its 30-minute limit (about 52 CPU-s a clock). With the leaner logic a scratch run of the bench needed 13.6 CPU-s a clock. MOD_CPU |
-| meas, one sweep of 16 units | 6 min, 20 ms a clock | With the clock running through the sweep, 2.8 CPU-s a clock (about 18 hours a run, measured over 420 clocks with a raised bench current). The bench therefore runs the clock only around selects, releases and each expected trip. MEAS_CPU |
-Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their
-reasons, and CI prints that list.
+| modulator, 256 clocks at tt | 10 min | The first run at tt, with the first-cut logic, did not finish in its 30-minute limit (about 52 CPU-s a clock). With the leaner logic a scratch run of the bench needed 13.6 CPU-s a clock. In the last whole sign-off run the typical run stopped after 54 CPU minutes at clock 216 with a time-step failure. |
+| meas, one sweep of 16 units | 6 min, 20 ms a clock | With the clock running through the sweep, 2.8 CPU-s a clock (about 18 hours a run, measured over 420 clocks with a raised bench current). The bench therefore runs the clock only around selects, releases and each expected trip. A gated run takes about 25 CPU minutes and does not yet complete a sweep. |
+The whole-circuit run converts and tracks while it runs, but at every corner it stops with
+`timestep too small` before its 256 clocks are done, so track, main_tt and power have no figure
+yet. The charge-path bench does not yet complete a sweep. These rows, the leakage row and every
+part not built yet are listed in `signoff/pending` with their reasons, and CI prints that list.
+`signoff run` therefore ends in SIGNOFF OPEN, not SIGNOFF PASS.
 
 ## Commands
 
