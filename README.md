@@ -32,9 +32,9 @@ as CI runs it.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | run |
 |---|---|---|---|---|---|---|
-| track: tracking error, % FS rms | at most 3 | 0.073 over the first 200 clocks, run stopped at 10.8 us | stopped at 56 ns | stopped at 5.5 us | stopped at 8.4 us | signoff run, modulator; not met |
+| track: tracking error, % FS rms | at most 3 | stopped at 10.8 us; 0.073 over its first 200 clocks, from tally on the saved waveforms | stopped at 56 ns | stopped at 5.5 us | stopped at 8.4 us | signoff run, modulator; not met |
 | main_tt: the same with TEST_EN raised at clock 64 | at most 3 | no figure, shares the stopped deck | | | | signoff run, modulator; not met |
-| power, mW | at most 4.8 | 2.95 over clocks 80 to 200 | | | | signoff run, modulator; not met |
+| power, mW | at most 4.8 | 2.95 over clocks 80 to 200 of the stopped run, from tally | | | | signoff run, modulator; not met |
 | psrr: worst of 10 mismatch samples, dB | at least 40 (stretch 50) | 62.7 | 62.6 | 59.3 | 62.8 | signoff sim ota_psrr --samples 10 |
 | settle, ns | at most 20 | 12.3 | 17.2 | 17.1 | 10.6 | signoff sim settle |
 | dm_stability, int1 / int2, deg | at least 45 | 70.9 / 101.1 | 73.6 / 100.6 | 73.4 / 99.5 | 66.6 / 102.6 | signoff sim ota_loop |
@@ -54,7 +54,7 @@ smallest (`signoff sim clkgen`).
 
 | bench | plan | measured |
 |---|---|---|
-| modulator, 256 clocks at tt | 10 min | The first run at tt, with the first-cut logic, did not finish in its 30-minute limit (about 52 CPU-s a clock). With the leaner logic a scratch run of the bench needed 13.6 CPU-s a clock. In the last whole sign-off run the typical run stopped after 54 CPU minutes at clock 216 with a time-step failure. |
+| modulator, 256 clocks at tt | 10 min | The first run at tt, with the first-cut logic, did not finish in its 30-minute limit (about 52 CPU-s a clock). With the leaner logic a scratch run of the bench needed 13.6 CPU-s a clock. In the last whole sign-off run the typical run stopped after about 56 CPU minutes at clock 216 with a time-step failure. |
 | meas, one sweep of 16 units | 6 min, 20 ms a clock | With the clock running through the sweep, 2.8 CPU-s a clock (about 18 hours a run, measured over 420 clocks with a raised bench current). The bench therefore runs the clock only around selects, releases and each expected trip. A gated run takes about 25 CPU minutes and does not yet complete a sweep. |
 The whole-circuit run converts and tracks while it runs, but at every corner it stops with
 `timestep too small` before its 256 clocks are done, so track, main_tt and power have no figure
