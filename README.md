@@ -41,8 +41,8 @@ as CI runs it.
 | cm_stability, OTA1 / OTA2, deg | at least 45 | 62.9 / 68.5 | 65.8 / 69.7 | 61.7 / 67.4 | 57.8 / 64.4 | signoff sim ota_loop |
 | startup: clocks to 5 % of VBOOST | at most 100 | 14 | 21 | 19 | 12 | signoff sim boost |
 | leak (project row), % of 2 nA | at most 5 | 1.5 | | | 21.1, not met | signoff sim leak |
-| ratio, % | at most 0.4 | no figure | no figure | no figure | no figure | signoff run, meas; not met |
-| spare_count | 800 to 1300 | no figure | no figure | no figure | no figure | signoff run, meas; not met |
+| ratio, % | at most 0.4 | no figure | no figure | 0.197 (sample 2 of 3) | 1.03 (sample 2 of 3) | signoff run, meas; not met |
+| spare_count | 800 to 1300 | no figure | no figure | 1104, 1104 (sample 2) | 859, 858 (sample 2) | signoff run, meas; not met |
 | agree, sndr, sfdr | | model not built | | | | |
 
 The flash comparator's offset is 2.8 mV rms (three mismatch samples of seven comparators at tt,
@@ -55,10 +55,10 @@ smallest (`signoff sim clkgen`).
 | bench | plan | measured |
 |---|---|---|
 | modulator, 256 clocks at tt | 10 min | The first run at tt, with the first-cut logic, did not finish in its 30-minute limit (about 52 CPU-s a clock). With the leaner logic a scratch run of the bench needed 13.6 CPU-s a clock. In the last whole sign-off run the typical run stopped after about 56 CPU minutes at clock 216 with a time-step failure. |
-| meas, one sweep of 16 units | 6 min, 20 ms a clock | With the clock running through the sweep, 2.8 CPU-s a clock (about 18 hours a run, measured over 420 clocks with a raised bench current). The bench therefore runs the clock only around selects, releases and each expected trip. A gated run takes about 25 CPU minutes and does not yet complete a sweep. |
+| meas, one sweep of 16 units | 6 min, 20 ms a clock | With the clock running through the sweep, 2.8 CPU-s a clock (about 18 hours a run, measured over 420 clocks with a raised bench current). The bench therefore runs the clock only around selects, releases and each expected trip. A gated run that completes takes 22 to 26 CPU minutes (1317 s at ss_hot, 1534 s at ff_hot); most runs do not yet complete. |
 The whole-circuit run converts and tracks while it runs, but at every corner it stops with
 `timestep too small` before its 256 clocks are done, so track, main_tt and power have no figure
-yet. The charge-path bench does not yet complete a sweep. These rows, the leakage row and every
+yet. The charge-path bench completed a sweep in only 2 of its 12 runs. These rows, the leakage row and every
 part not built yet are listed in `signoff/pending` with their reasons, and CI prints that list.
 `signoff run` therefore ends in SIGNOFF OPEN, not SIGNOFF PASS.
 
