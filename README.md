@@ -69,7 +69,8 @@ part not built yet are listed in `signoff/pending` with their reasons, and CI pr
 | `make` | netlists the xschem cells, compiles the sequencer and runs the whole circuit at typical |
 | `make check` | runs the pytest suite and `signoff run` on every configuration in `signoff/` |
 
-Both need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with the XSPICE code models and
+`make` currently ends with the whole-circuit run stopping on a time-step failure, which is
+listed open. Both need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with the XSPICE code models and
 d_cosim, xschem, Icarus Verilog and the `signoff` command. `signoff` is the project's sign-off
 tool: it runs the benches at the corners of `signoff/rocca_tally.limits.toml` and judges every
 row. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
