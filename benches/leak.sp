@@ -1,13 +1,24 @@
 charge-node leakage in the test state
 
-vdd vdd 0 {vdd}
+.include $ROOT/benches/package.spice
+
+* pins through the package, decoupled on chip
+vdd vdd_src 0 {vdd}
+xpkg_vdd vdd_src vdd 0 package
+vcm vcm_src 0 {vcm}
+xpkg_vcm vcm_src vcm 0 package
+vrefp vrefp_src 0 {vrefp}
+xpkg_vrefp vrefp_src vrefp 0 package
+vrefn vrefn_src 0 {vrefn}
+xpkg_vrefn vrefn_src vrefn 0 package
+xrefcap vdd 0 vrefp vrefn vcm refcap
+
 vss vss 0 0
-vcm vcm 0 {vcm}
-vrefp vrefp 0 {vrefp}
-vrefn vrefn 0 {vrefn}
 vsum sum 0 {vcm}
 vboost vboost 0 {2*vdd}
 vref vref 0 {vref_meas}
+iib vdd ibias {ibias}
+xbias vdd vss ibias ib_ota1 ib_ota2 ib_meas vbn_cmp bias
 
 * loop switches frozen in phase 1, unit p0 selected and the p spare standing in
 vp1 p1 0 {vdd}
@@ -19,22 +30,25 @@ vp2b p2b 0 {vdd}
 vhi hi 0 {vdd}
 vlo lo 0 0
 
-xu_p0 vdd vss vcm vrefp vrefn vcm sum top_p0_unit bot_p0 lo hi p1 p1b p1e p1eb p2 p2b dac_unit
-xu_p1 vdd vss vcm vrefp vrefn vcm sum top_p1 bot_p1 lo lo p1 p1b p1e p1eb p2 p2b dac_unit
-xu_p2 vdd vss vcm vrefp vrefn vcm sum top_p2 bot_p2 lo lo p1 p1b p1e p1eb p2 p2b dac_unit
-xu_p3 vdd vss vcm vrefp vrefn vcm sum top_p3 bot_p3 lo lo p1 p1b p1e p1eb p2 p2b dac_unit
-xu_p4 vdd vss vcm vrefp vrefn vcm sum top_p4 bot_p4 lo lo p1 p1b p1e p1eb p2 p2b dac_unit
-xu_p5 vdd vss vcm vrefp vrefn vcm sum top_p5 bot_p5 lo lo p1 p1b p1e p1eb p2 p2b dac_unit
-xu_p6 vdd vss vcm vrefp vrefn vcm sum top_p6 bot_p6 lo lo p1 p1b p1e p1eb p2 p2b dac_unit
-xu_ps vdd vss vcm vrefp vrefn vcm sum top_ps bot_ps lo lo p1 p1b p1e p1eb p2 p2b dac_unit
-xu_n0 vdd vss vcm vrefp vrefn vcm sum top_n0 bot_n0 lo lo p1 p1b p1e p1eb p2 p2b dac_unit
-xu_n1 vdd vss vcm vrefp vrefn vcm sum top_n1 bot_n1 lo lo p1 p1b p1e p1eb p2 p2b dac_unit
-xu_n2 vdd vss vcm vrefp vrefn vcm sum top_n2 bot_n2 lo lo p1 p1b p1e p1eb p2 p2b dac_unit
-xu_n3 vdd vss vcm vrefp vrefn vcm sum top_n3 bot_n3 lo lo p1 p1b p1e p1eb p2 p2b dac_unit
-xu_n4 vdd vss vcm vrefp vrefn vcm sum top_n4 bot_n4 lo lo p1 p1b p1e p1eb p2 p2b dac_unit
-xu_n5 vdd vss vcm vrefp vrefn vcm sum top_n5 bot_n5 lo lo p1 p1b p1e p1eb p2 p2b dac_unit
-xu_n6 vdd vss vcm vrefp vrefn vcm sum top_n6 bot_n6 lo lo p1 p1b p1e p1eb p2 p2b dac_unit
-xu_ns vdd vss vcm vrefp vrefn vcm sum top_ns bot_ns lo hi p1 p1b p1e p1eb p2 p2b dac_unit
+xu_p0 vdd vss vcm vrefp vrefn vcm sum top_p0_unit bot_p0 lo hi p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xu_p1 vdd vss vcm vrefp vrefn vcm sum top_p1 bot_p1 lo lo p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xu_p2 vdd vss vcm vrefp vrefn vcm sum top_p2 bot_p2 lo lo p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xu_p3 vdd vss vcm vrefp vrefn vcm sum top_p3 bot_p3 lo lo p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xu_p4 vdd vss vcm vrefp vrefn vcm sum top_p4 bot_p4 lo lo p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xu_p5 vdd vss vcm vrefp vrefn vcm sum top_p5 bot_p5 lo lo p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xu_p6 vdd vss vcm vrefp vrefn vcm sum top_p6 bot_p6 lo lo p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xu_ps vdd vss vcm vrefp vrefn vcm sum top_ps bot_ps lo lo p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xu_n0 vdd vss vcm vrefp vrefn vcm sum top_n0 bot_n0 lo lo p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xu_n1 vdd vss vcm vrefp vrefn vcm sum top_n1 bot_n1 lo lo p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xu_n2 vdd vss vcm vrefp vrefn vcm sum top_n2 bot_n2 lo lo p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xu_n3 vdd vss vcm vrefp vrefn vcm sum top_n3 bot_n3 lo lo p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xu_n4 vdd vss vcm vrefp vrefn vcm sum top_n4 bot_n4 lo lo p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xu_n5 vdd vss vcm vrefp vrefn vcm sum top_n5 bot_n5 lo lo p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xu_n6 vdd vss vcm vrefp vrefn vcm sum top_n6 bot_n6 lo lo p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xu_ns vdd vss vcm vrefp vrefn vcm sum top_ns bot_ns lo hi p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+
+* guard line and lift from the held node
+xguard vdd vss gd_in vbn_cmp guard lift guard_drive
 
 * test-switch gates
 xls_p0 vdd vss vboost hi tg_p0 lshift
@@ -62,13 +76,13 @@ xarray vss vmeas lo tg_p0 tg_p1 tg_p2 tg_p3 tg_p4 tg_p5 tg_p6 tg_ps tg_n0 tg_n1 
 vnoref iref 0 {vdd}
 xsrc vdd vss iref src_out isrc
 
-ib vdd ib {ibias}
-xcmp vdd vss cmp_in vref vss cmp_out ib meas_cmp
+xcmp vdd vss cmp_in vref vss cmp_out ib_meas meas_cmp
 
-* ammeters on the selected unit's switches, the source and the comparator input
+* ammeters on the selected unit, the source, the comparator and the guard line's input
 vam_unit top_p0_unit top_p0 0
 vam_src src_out vmeas 0
 vam_cmp cmp_in vmeas 0
+vam_guard gd_in vmeas 0
 
 * held charge node
 vhold vmeas 0 0
@@ -78,20 +92,81 @@ set num_threads=1
 let ichg = 2n
 dc vhold 0 0.4 0.2
 let ihold = i(vhold)
-let i0 = ihold[0]
-let i200 = ihold[1]
-let i400 = ihold[2]
-let leak_0_pct = 100 * abs(i0) / ichg
-let leak_200_pct = 100 * abs(i200) / ichg
-let leak_400_pct = 100 * abs(i400) / ichg
+let leak_0_pct = 100 * abs(ihold[0]) / ichg
+let leak_200_pct = 100 * abs(ihold[1]) / ichg
+let leak_400_pct = 100 * abs(ihold[2]) / ichg
 let leak_pct = max(max(leak_0_pct, leak_200_pct), leak_400_pct)
-let unit_share = 100 * abs(i(vam_unit)) / ichg
-let src_share = 100 * abs(i(vam_src)) / ichg
-let cmp_share = 100 * abs(i(vam_cmp)) / ichg
-let leak_dac_unit_pct = max(max(unit_share[0], unit_share[1]), unit_share[2])
-let leak_isrc_pct = max(max(src_share[0], src_share[1]), src_share[2])
-let leak_meas_cmp_pct = max(max(cmp_share[0], cmp_share[1]), cmp_share[2])
 print leak_0_pct leak_200_pct leak_400_pct leak_pct
-print leak_dac_unit_pct leak_isrc_pct leak_meas_cmp_pct
+
+* split at the worst level, in pA flowing into the node
+let k = 0
+if leak_200_pct > leak_0_pct
+  let k = 1
+end
+if leak_400_pct > max(leak_0_pct, leak_200_pct)
+  let k = 2
+end
+let level = 0.2 * k
+let guard_offset_mv = 1000 * (v(guard) - v(vmeas))
+let guard_lift_mv = 1000 * (v(xu_p0.guard_gate) - v(guard))
+print guard_offset_mv[0] guard_offset_mv[1] guard_offset_mv[2]
+print guard_lift_mv[0] guard_lift_mv[1] guard_lift_mv[2]
+alter vhold dc = $&level
+op
+let level_mv = 1000 * v(vmeas)
+let total_pa = 1e12 * abs(i(vhold))
+let into = i(vhold) / abs(i(vhold))
+
+* guard: pmos, drain on the plate; op values are reported with n-type signs
+let guard_gate_pa = -1e12 * into * @n.xu_p0.xmg.nsg13_lv_pmos[igd]
+let guard_junction_pa = 1e12 * into * @n.xu_p0.xmg.nsg13_lv_pmos[idb]
+let guard_channel_pa = 1e12 * into * @n.xu_p0.xmg.nsg13_lv_pmos[ids]
+let guard_pa = 1e12 * into * i(vam_unit)
+
+* selected test switch: both ends on the node, so its channel is internal
+let sel_gate_pa = 1e12 * into * (@n.xarray.xmtp0.nsg13_hv_nmos[igd] + @n.xarray.xmtp0.nsg13_hv_nmos[igs])
+let sel_junction_pa = -1e12 * into * (@n.xarray.xmtp0.nsg13_hv_nmos[idb] + @n.xarray.xmtp0.nsg13_hv_nmos[isb])
+
+* fifteen open test switches, source on vmeas
+let open_gate_pa = 0
+let open_junction_pa = 0
+let open_channel_pa = 0
+foreach unit p1 p2 p3 p4 p5 p6 ps n0 n1 n2 n3 n4 n5 n6 ns
+  let open_gate_pa = open_gate_pa + 1e12 * into * @n.xarray.xmt{$unit}.nsg13_hv_nmos[igs]
+  let open_junction_pa = open_junction_pa - 1e12 * into * @n.xarray.xmt{$unit}.nsg13_hv_nmos[isb]
+  let open_channel_pa = open_channel_pa + 1e12 * into * @n.xarray.xmt{$unit}.nsg13_hv_nmos[ids]
+end
+
+* discharge switch, drain on vmeas
+let dis_gate_pa = 1e12 * into * @n.xarray.xmdis.nsg13_hv_nmos[igd]
+let dis_junction_pa = -1e12 * into * @n.xarray.xmdis.nsg13_hv_nmos[idb]
+let dis_channel_pa = -1e12 * into * @n.xarray.xmdis.nsg13_hv_nmos[ids]
+let array_pa = sel_gate_pa + sel_junction_pa + open_gate_pa + open_junction_pa + open_channel_pa + dis_gate_pa + dis_junction_pa + dis_channel_pa
+
+* source output cascode, pmos drain on vmeas
+let isrc_gate_pa = -1e12 * into * @n.xsrc.xmp4.nsg13_lv_pmos[igd]
+let isrc_junction_pa = 1e12 * into * @n.xsrc.xmp4.nsg13_lv_pmos[idb]
+let isrc_channel_pa = 1e12 * into * @n.xsrc.xmp4.nsg13_lv_pmos[ids]
+let isrc_pa = 1e12 * into * i(vam_src)
+
+* gates on vmeas
+let meas_cmp_gate_pa = 1e12 * into * i(vam_cmp)
+let guard_drive_gate_pa = 1e12 * into * i(vam_guard)
+
+let split_residual_pa = total_pa - guard_pa - array_pa - isrc_pa - meas_cmp_gate_pa - guard_drive_gate_pa
+print level_mv total_pa split_residual_pa
+print guard_pa guard_gate_pa guard_junction_pa guard_channel_pa
+print array_pa sel_gate_pa sel_junction_pa open_gate_pa open_junction_pa open_channel_pa
+print dis_gate_pa dis_junction_pa dis_channel_pa
+print isrc_pa isrc_gate_pa isrc_junction_pa isrc_channel_pa
+print meas_cmp_gate_pa guard_drive_gate_pa
+
+* each device's share of the charge current
+let leak_guard_pct = 100 * guard_pa / 2000
+let leak_array_pct = 100 * array_pa / 2000
+let leak_isrc_pct = 100 * isrc_pa / 2000
+let leak_meas_cmp_pct = 100 * meas_cmp_gate_pa / 2000
+let leak_guard_drive_pct = 100 * guard_drive_gate_pa / 2000
+print leak_guard_pct leak_array_pct leak_isrc_pct leak_meas_cmp_pct leak_guard_drive_pct
 .endc
 .end

@@ -273,7 +273,7 @@ def build_deck(env, plan, tstop, netlist_text, ramp_pass=False):
     for unit in UNITS:
         data = "dhi" if DATA[unit] else "dlo"
         lines.append(f"xu_{unit} vdd vss vcm vrefp vrefn vcm sum top_{unit} bot_{unit} {data} iso_{unit}"
-                     f" p1 p1b p1e p1eb p2 p2b dac_unit")
+                     f" p1 p1b p1e p1eb p2 p2b guard lift dac_unit")
     for unit in UNITS:
         lines.append(f"xls_{unit} vdd vss vboost tst_{unit} tg_{unit} lshift")
     lines.append("* gate line of each test switch")

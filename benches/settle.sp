@@ -1,9 +1,17 @@
 * first integrator settling on a two-level dac code step
 
-vdd vdd 0 {vdd}
-vcm vcm 0 {vcm}
-vrefp refp 0 {vrefp}
-vrefn refn 0 {vrefn}
+.include $ROOT/benches/package.spice
+
+* pins through the package, decoupled on chip
+vdd vdd_src 0 {vdd}
+xpkg_vdd vdd_src vdd 0 package
+vcm vcm_src 0 {vcm}
+xpkg_vcm vcm_src vcm 0 package
+vrefp refp_src 0 {vrefp}
+xpkg_vrefp refp_src refp 0 package
+vrefn refn_src 0 {vrefn}
+xpkg_vrefn refn_src refn 0 package
+xrefcap vdd 0 refp refn vcm refcap
 rinp vcm inp 100
 rinn vcm inn 100
 
@@ -38,14 +46,17 @@ xota vdd 0 sp sn outp outn vcm ib1 p1 p1b p2 p2b ota
 xcip sp outn cap_cmim w=12.4u l=12.4u m=7
 xcin sn outp cap_cmim w=12.4u l=12.4u m=7
 
-xup0 vdd 0 inp refp refn vcm sp tp0 bp0 vdd 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xup1 vdd 0 inp refp refn vcm sp tp1 bp1 vdd 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xup2 vdd 0 inp refp refn vcm sp tp2 bp2 vdd 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xup3 vdd 0 inp refp refn vcm sp tp3 bp3 d3 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xup4 vdd 0 inp refp refn vcm sp tp4 bp4 d4 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xup5 vdd 0 inp refp refn vcm sp tp5 bp5 0 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xup6 vdd 0 inp refp refn vcm sp tp6 bp6 0 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xups vdd 0 inp refp refn vcm sp tps bps 0 vdd p1 p1b p1e p1eb p2 p2b dac_unit
+* guard line as in normal mode, with vmeas held at vss by the discharge switch
+xguard vdd 0 0 vbn guard lift guard_drive
+
+xup0 vdd 0 inp refp refn vcm sp tp0 bp0 vdd 0 p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xup1 vdd 0 inp refp refn vcm sp tp1 bp1 vdd 0 p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xup2 vdd 0 inp refp refn vcm sp tp2 bp2 vdd 0 p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xup3 vdd 0 inp refp refn vcm sp tp3 bp3 d3 0 p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xup4 vdd 0 inp refp refn vcm sp tp4 bp4 d4 0 p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xup5 vdd 0 inp refp refn vcm sp tp5 bp5 0 0 p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xup6 vdd 0 inp refp refn vcm sp tp6 bp6 0 0 p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xups vdd 0 inp refp refn vcm sp tps bps 0 vdd p1 p1b p1e p1eb p2 p2b guard lift dac_unit
 xcp0 tp0 bp0 cap_cmim w=12.4u l=12.4u m=1
 xcp1 tp1 bp1 cap_cmim w=12.4u l=12.4u m=1
 xcp2 tp2 bp2 cap_cmim w=12.4u l=12.4u m=1
@@ -55,14 +66,14 @@ xcp5 tp5 bp5 cap_cmim w=12.4u l=12.4u m=1
 xcp6 tp6 bp6 cap_cmim w=12.4u l=12.4u m=1
 xcps tps bps cap_cmim w=12.4u l=12.4u m=1
 
-xun0 vdd 0 inn refn refp vcm sn tn0 bn0 vdd 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xun1 vdd 0 inn refn refp vcm sn tn1 bn1 vdd 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xun2 vdd 0 inn refn refp vcm sn tn2 bn2 vdd 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xun3 vdd 0 inn refn refp vcm sn tn3 bn3 d3 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xun4 vdd 0 inn refn refp vcm sn tn4 bn4 d4 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xun5 vdd 0 inn refn refp vcm sn tn5 bn5 0 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xun6 vdd 0 inn refn refp vcm sn tn6 bn6 0 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xuns vdd 0 inn refn refp vcm sn tns bns 0 vdd p1 p1b p1e p1eb p2 p2b dac_unit
+xun0 vdd 0 inn refn refp vcm sn tn0 bn0 vdd 0 p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xun1 vdd 0 inn refn refp vcm sn tn1 bn1 vdd 0 p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xun2 vdd 0 inn refn refp vcm sn tn2 bn2 vdd 0 p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xun3 vdd 0 inn refn refp vcm sn tn3 bn3 d3 0 p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xun4 vdd 0 inn refn refp vcm sn tn4 bn4 d4 0 p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xun5 vdd 0 inn refn refp vcm sn tn5 bn5 0 0 p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xun6 vdd 0 inn refn refp vcm sn tn6 bn6 0 0 p1 p1b p1e p1eb p2 p2b guard lift dac_unit
+xuns vdd 0 inn refn refp vcm sn tns bns 0 vdd p1 p1b p1e p1eb p2 p2b guard lift dac_unit
 xcn0 tn0 bn0 cap_cmim w=12.4u l=12.4u m=1
 xcn1 tn1 bn1 cap_cmim w=12.4u l=12.4u m=1
 xcn2 tn2 bn2 cap_cmim w=12.4u l=12.4u m=1

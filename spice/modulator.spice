@@ -10,6 +10,7 @@
 + VMEAS DIS
 + TG_P0 TG_P1 TG_P2 TG_P3 TG_P4 TG_P5 TG_P6 TG_PS
 + TG_N0 TG_N1 TG_N2 TG_N3 TG_N4 TG_N5 TG_N6 TG_NS
++ GUARD LIFT
 
 * unit capacitors, test and discharge switches
 xarray VSS VMEAS DIS
@@ -22,22 +23,22 @@ xarray VSS VMEAS DIS
 + dac_array
 
 * unit switches; the N side swaps its references, so code k gives (2k - 7)/7 of full scale
-xunit_P0 VDD VSS INP VREFP VREFN VCM S1P TOP_P0 BOT_P0 DU_P0 ISO_P0 P1 P1B P1E P1EB P2 P2B dac_unit
-xunit_P1 VDD VSS INP VREFP VREFN VCM S1P TOP_P1 BOT_P1 DU_P1 ISO_P1 P1 P1B P1E P1EB P2 P2B dac_unit
-xunit_P2 VDD VSS INP VREFP VREFN VCM S1P TOP_P2 BOT_P2 DU_P2 ISO_P2 P1 P1B P1E P1EB P2 P2B dac_unit
-xunit_P3 VDD VSS INP VREFP VREFN VCM S1P TOP_P3 BOT_P3 DU_P3 ISO_P3 P1 P1B P1E P1EB P2 P2B dac_unit
-xunit_P4 VDD VSS INP VREFP VREFN VCM S1P TOP_P4 BOT_P4 DU_P4 ISO_P4 P1 P1B P1E P1EB P2 P2B dac_unit
-xunit_P5 VDD VSS INP VREFP VREFN VCM S1P TOP_P5 BOT_P5 DU_P5 ISO_P5 P1 P1B P1E P1EB P2 P2B dac_unit
-xunit_P6 VDD VSS INP VREFP VREFN VCM S1P TOP_P6 BOT_P6 DU_P6 ISO_P6 P1 P1B P1E P1EB P2 P2B dac_unit
-xunit_PS VDD VSS INP VREFP VREFN VCM S1P TOP_PS BOT_PS DU_PS ISO_PS P1 P1B P1E P1EB P2 P2B dac_unit
-xunit_N0 VDD VSS INN VREFN VREFP VCM S1N TOP_N0 BOT_N0 DU_N0 ISO_N0 P1 P1B P1E P1EB P2 P2B dac_unit
-xunit_N1 VDD VSS INN VREFN VREFP VCM S1N TOP_N1 BOT_N1 DU_N1 ISO_N1 P1 P1B P1E P1EB P2 P2B dac_unit
-xunit_N2 VDD VSS INN VREFN VREFP VCM S1N TOP_N2 BOT_N2 DU_N2 ISO_N2 P1 P1B P1E P1EB P2 P2B dac_unit
-xunit_N3 VDD VSS INN VREFN VREFP VCM S1N TOP_N3 BOT_N3 DU_N3 ISO_N3 P1 P1B P1E P1EB P2 P2B dac_unit
-xunit_N4 VDD VSS INN VREFN VREFP VCM S1N TOP_N4 BOT_N4 DU_N4 ISO_N4 P1 P1B P1E P1EB P2 P2B dac_unit
-xunit_N5 VDD VSS INN VREFN VREFP VCM S1N TOP_N5 BOT_N5 DU_N5 ISO_N5 P1 P1B P1E P1EB P2 P2B dac_unit
-xunit_N6 VDD VSS INN VREFN VREFP VCM S1N TOP_N6 BOT_N6 DU_N6 ISO_N6 P1 P1B P1E P1EB P2 P2B dac_unit
-xunit_NS VDD VSS INN VREFN VREFP VCM S1N TOP_NS BOT_NS DU_NS ISO_NS P1 P1B P1E P1EB P2 P2B dac_unit
+xunit_P0 VDD VSS INP VREFP VREFN VCM S1P TOP_P0 BOT_P0 DU_P0 ISO_P0 P1 P1B P1E P1EB P2 P2B GUARD LIFT dac_unit
+xunit_P1 VDD VSS INP VREFP VREFN VCM S1P TOP_P1 BOT_P1 DU_P1 ISO_P1 P1 P1B P1E P1EB P2 P2B GUARD LIFT dac_unit
+xunit_P2 VDD VSS INP VREFP VREFN VCM S1P TOP_P2 BOT_P2 DU_P2 ISO_P2 P1 P1B P1E P1EB P2 P2B GUARD LIFT dac_unit
+xunit_P3 VDD VSS INP VREFP VREFN VCM S1P TOP_P3 BOT_P3 DU_P3 ISO_P3 P1 P1B P1E P1EB P2 P2B GUARD LIFT dac_unit
+xunit_P4 VDD VSS INP VREFP VREFN VCM S1P TOP_P4 BOT_P4 DU_P4 ISO_P4 P1 P1B P1E P1EB P2 P2B GUARD LIFT dac_unit
+xunit_P5 VDD VSS INP VREFP VREFN VCM S1P TOP_P5 BOT_P5 DU_P5 ISO_P5 P1 P1B P1E P1EB P2 P2B GUARD LIFT dac_unit
+xunit_P6 VDD VSS INP VREFP VREFN VCM S1P TOP_P6 BOT_P6 DU_P6 ISO_P6 P1 P1B P1E P1EB P2 P2B GUARD LIFT dac_unit
+xunit_PS VDD VSS INP VREFP VREFN VCM S1P TOP_PS BOT_PS DU_PS ISO_PS P1 P1B P1E P1EB P2 P2B GUARD LIFT dac_unit
+xunit_N0 VDD VSS INN VREFN VREFP VCM S1N TOP_N0 BOT_N0 DU_N0 ISO_N0 P1 P1B P1E P1EB P2 P2B GUARD LIFT dac_unit
+xunit_N1 VDD VSS INN VREFN VREFP VCM S1N TOP_N1 BOT_N1 DU_N1 ISO_N1 P1 P1B P1E P1EB P2 P2B GUARD LIFT dac_unit
+xunit_N2 VDD VSS INN VREFN VREFP VCM S1N TOP_N2 BOT_N2 DU_N2 ISO_N2 P1 P1B P1E P1EB P2 P2B GUARD LIFT dac_unit
+xunit_N3 VDD VSS INN VREFN VREFP VCM S1N TOP_N3 BOT_N3 DU_N3 ISO_N3 P1 P1B P1E P1EB P2 P2B GUARD LIFT dac_unit
+xunit_N4 VDD VSS INN VREFN VREFP VCM S1N TOP_N4 BOT_N4 DU_N4 ISO_N4 P1 P1B P1E P1EB P2 P2B GUARD LIFT dac_unit
+xunit_N5 VDD VSS INN VREFN VREFP VCM S1N TOP_N5 BOT_N5 DU_N5 ISO_N5 P1 P1B P1E P1EB P2 P2B GUARD LIFT dac_unit
+xunit_N6 VDD VSS INN VREFN VREFP VCM S1N TOP_N6 BOT_N6 DU_N6 ISO_N6 P1 P1B P1E P1EB P2 P2B GUARD LIFT dac_unit
+xunit_NS VDD VSS INN VREFN VREFP VCM S1N TOP_NS BOT_NS DU_NS ISO_NS P1 P1B P1E P1EB P2 P2B GUARD LIFT dac_unit
 
 * first integrator
 * Bottom-plate sampling on the units makes this a non-inverting integrator, so v1 is taken

@@ -22,6 +22,7 @@ xmod VDD VSS INP INN VREFP VREFN VCM IB_OTA1 IB_OTA2 VBN_CMP
 + VMEAS DIS
 + TG_P0 TG_P1 TG_P2 TG_P3 TG_P4 TG_P5 TG_P6 TG_PS
 + TG_N0 TG_N1 TG_N2 TG_N3 TG_N4 TG_N5 TG_N6 TG_NS
++ GUARD LIFT
 + modulator
 
 * code outputs
@@ -64,6 +65,7 @@ xls_NS VDD VSS VBOOST Q_NS TG_NS lshift
 
 * charge current and threshold
 xisrc VDD VSS IREF VMEAS isrc
+xguard VDD VSS VMEAS VBN_CMP GUARD LIFT guard_drive
 xmcmp VDD VSS VMEAS VREF_MEAS CLKI CMP IB_MEAS meas_cmp
 
 * sequencer

@@ -21,19 +21,21 @@ C {devices/ipin.sym} -900 -10 0 0 {name=p14 lab=P1E}
 C {devices/ipin.sym} -900 20 0 0 {name=p15 lab=P1EB}
 C {devices/ipin.sym} -900 50 0 0 {name=p16 lab=P2}
 C {devices/ipin.sym} -900 80 0 0 {name=p17 lab=P2B}
+C {devices/iopin.sym} -900 110 0 0 {name=p18 lab=GUARD}
+C {devices/ipin.sym} -900 140 0 0 {name=p19 lab=LIFT}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 1 {name=lM1d lab=TOP}
+C {devices/lab_pin.sym} 20 30 0 1 {name=lM1d lab=INR}
 C {devices/lab_pin.sym} -20 0 0 0 {name=lM1g lab=vcm_onb}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=lM1s lab=VCM}
 C {devices/lab_pin.sym} 20 0 0 1 {name=lM1b lab=VDD}
-T {top to vcm: 23 ns tracking, leak at ff_hot} -40 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 30 0 1 {name=lM2d lab=TOP}
+T {inner node to vcm: 23 ns tracking} -40 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 30 0 1 {name=lM2d lab=INR}
 C {devices/lab_pin.sym} 180 0 0 0 {name=lM2g lab=sum_onb}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=lM2s lab=SUM}
 C {devices/lab_pin.sym} 220 0 0 1 {name=lM2b lab=VDD}
-T {top to sum: ss_cold settle at vsg 0.6 v} 160 60 0 0 0.2 0.2 {}
+T {inner node to sum: 2x, in series with the guard} 160 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=lM3d lab=IN}
 C {devices/lab_pin.sym} 380 0 0 0 {name=lM3g lab=in_on}
@@ -125,3 +127,28 @@ C {devices/lab_pin.sym} 140 480 0 0 {name=g8a lab=P2}
 C {devices/lab_pin.sym} 140 520 0 0 {name=g8b lab=ISOB}
 C {devices/lab_pin.sym} 260 500 0 1 {name=g8y lab=sum_onb}
 T {logic: unit size} 160 540 0 0 0.2 0.2 {}
+T {In test mode the selected unit's inner node is held at vmeas by the guard line and the guard's gate sits at the lift level, so the plate sees neither the leakage of m1 and m2 nor a biased junction or oxide.} 2160 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 1 {name=MG l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -30 0 0 {name=lMGs lab=INR}
+C {devices/lab_pin.sym} 2180 30 0 0 {name=lMGd lab=TOP}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=lMGb lab=INR}
+T {guard: 24 um keeps ss_cold settle, 14 pa of gate leak} 2140 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -60 0 0 {name=MGP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -90 0 1 {name=lMGPs lab=LIFT}
+C {devices/lab_pin.sym} 2380 -60 0 0 {name=lMGPg lab=ISOB}
+C {devices/lab_pin.sym} 2420 -60 0 1 {name=lMGPb lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 60 0 0 {name=MGN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 90 0 1 {name=lMGNs lab=VSS}
+C {devices/lab_pin.sym} 2380 60 0 0 {name=lMGNg lab=ISOB}
+C {devices/lab_pin.sym} 2420 60 0 1 {name=lMGNb lab=VSS}
+N 2420 -30 2420 0 {}
+N 2420 0 2420 30 {}
+N 2220 0 2420 0 {}
+C {devices/lab_pin.sym} 2320 0 0 0 {name=lGG lab=guard_gate}
+T {guard gate: vss, or lift when isolated; static} 2360 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -30 0 1 {name=lMFd lab=INR}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=lMFg lab=ISO}
+C {devices/lab_pin.sym} 2620 30 0 1 {name=lMFs lab=GUARD}
+C {devices/lab_pin.sym} 2620 0 0 1 {name=lMFb lab=VSS}
+T {inner node to guard line: carries only leakage} 2560 60 0 0 0.2 0.2 {}
