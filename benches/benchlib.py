@@ -127,6 +127,20 @@ def read_wrdata(path, names):
     return out
 
 
+def transient_statistics(log):
+    """Time points and Newton iterations of the transient, from ngspice's rusage lines."""
+    text = Path(log).read_text(errors="replace")
+    found = {}
+    for key, name in (("points", "Transient timepoints"), ("iterations", "Transient iterations")):
+        match = re.search(rf"^{name}\s*=\s*(\d+)", text, re.M)
+        if not match:
+            raise BenchError(f"{Path(log).name} has no '{name}' line")
+        found[key] = int(match.group(1))
+    if found["points"] < 1:
+        raise BenchError(f"{Path(log).name}: no transient time point")
+    return found["points"], found["iterations"]
+
+
 def fail(message):
     print(f"bench error: {message}", file=sys.stderr)
     sys.exit(1)

@@ -6,6 +6,9 @@
 + D0 D1 D2 D3 D4 D5 D6
 + TEST_EN RST_N IREF VREF_MEAS CNT_SDO CNT_VALID TEST_DONE
 
+* supply and reference decoupling
+xrefcap VDD VSS VREFP VREFN VCM refcap
+
 * bias and clocks
 xbias VDD VSS IBIAS IB_OTA1 IB_OTA2 IB_MEAS VBN_CMP bias
 xclkgen VDD VSS CLK P1 P1B P1E P1EB P2 P2B LAT clkgen
