@@ -1,15 +1,17 @@
 * loop gain of both integrators, differential and common mode
 
 .subckt int1net vdd sp sn outp outn vcm refp refn inp inn p1 p1b p1e p1eb p2 p2b
+* guard line at the discharged vmeas, its gate lift as guard_drive sets it
+vlift lift 0 0.35
 * p side at code 4, spare isolated
-xup0 vdd 0 inp refp refn vcm sp tp0 bp0 vdd 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xup1 vdd 0 inp refp refn vcm sp tp1 bp1 vdd 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xup2 vdd 0 inp refp refn vcm sp tp2 bp2 vdd 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xup3 vdd 0 inp refp refn vcm sp tp3 bp3 vdd 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xup4 vdd 0 inp refp refn vcm sp tp4 bp4 0 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xup5 vdd 0 inp refp refn vcm sp tp5 bp5 0 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xup6 vdd 0 inp refp refn vcm sp tp6 bp6 0 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xups vdd 0 inp refp refn vcm sp tps bps 0 vdd p1 p1b p1e p1eb p2 p2b dac_unit
+xup0 vdd 0 inp refp refn vcm sp tp0 bp0 vdd 0 p1 p1b p1e p1eb p2 p2b 0 lift dac_unit
+xup1 vdd 0 inp refp refn vcm sp tp1 bp1 vdd 0 p1 p1b p1e p1eb p2 p2b 0 lift dac_unit
+xup2 vdd 0 inp refp refn vcm sp tp2 bp2 vdd 0 p1 p1b p1e p1eb p2 p2b 0 lift dac_unit
+xup3 vdd 0 inp refp refn vcm sp tp3 bp3 vdd 0 p1 p1b p1e p1eb p2 p2b 0 lift dac_unit
+xup4 vdd 0 inp refp refn vcm sp tp4 bp4 0 0 p1 p1b p1e p1eb p2 p2b 0 lift dac_unit
+xup5 vdd 0 inp refp refn vcm sp tp5 bp5 0 0 p1 p1b p1e p1eb p2 p2b 0 lift dac_unit
+xup6 vdd 0 inp refp refn vcm sp tp6 bp6 0 0 p1 p1b p1e p1eb p2 p2b 0 lift dac_unit
+xups vdd 0 inp refp refn vcm sp tps bps 0 vdd p1 p1b p1e p1eb p2 p2b 0 lift dac_unit
 xcp0 tp0 bp0 cap_cmim w=12.4u l=12.4u m=1
 xcp1 tp1 bp1 cap_cmim w=12.4u l=12.4u m=1
 xcp2 tp2 bp2 cap_cmim w=12.4u l=12.4u m=1
@@ -20,14 +22,14 @@ xcp6 tp6 bp6 cap_cmim w=12.4u l=12.4u m=1
 xcps tps bps cap_cmim w=12.4u l=12.4u m=1
 
 * n side
-xun0 vdd 0 inn refn refp vcm sn tn0 bn0 vdd 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xun1 vdd 0 inn refn refp vcm sn tn1 bn1 vdd 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xun2 vdd 0 inn refn refp vcm sn tn2 bn2 vdd 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xun3 vdd 0 inn refn refp vcm sn tn3 bn3 vdd 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xun4 vdd 0 inn refn refp vcm sn tn4 bn4 0 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xun5 vdd 0 inn refn refp vcm sn tn5 bn5 0 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xun6 vdd 0 inn refn refp vcm sn tn6 bn6 0 0 p1 p1b p1e p1eb p2 p2b dac_unit
-xuns vdd 0 inn refn refp vcm sn tns bns 0 vdd p1 p1b p1e p1eb p2 p2b dac_unit
+xun0 vdd 0 inn refn refp vcm sn tn0 bn0 vdd 0 p1 p1b p1e p1eb p2 p2b 0 lift dac_unit
+xun1 vdd 0 inn refn refp vcm sn tn1 bn1 vdd 0 p1 p1b p1e p1eb p2 p2b 0 lift dac_unit
+xun2 vdd 0 inn refn refp vcm sn tn2 bn2 vdd 0 p1 p1b p1e p1eb p2 p2b 0 lift dac_unit
+xun3 vdd 0 inn refn refp vcm sn tn3 bn3 vdd 0 p1 p1b p1e p1eb p2 p2b 0 lift dac_unit
+xun4 vdd 0 inn refn refp vcm sn tn4 bn4 0 0 p1 p1b p1e p1eb p2 p2b 0 lift dac_unit
+xun5 vdd 0 inn refn refp vcm sn tn5 bn5 0 0 p1 p1b p1e p1eb p2 p2b 0 lift dac_unit
+xun6 vdd 0 inn refn refp vcm sn tn6 bn6 0 0 p1 p1b p1e p1eb p2 p2b 0 lift dac_unit
+xuns vdd 0 inn refn refp vcm sn tns bns 0 vdd p1 p1b p1e p1eb p2 p2b 0 lift dac_unit
 xcn0 tn0 bn0 cap_cmim w=12.4u l=12.4u m=1
 xcn1 tn1 bn1 cap_cmim w=12.4u l=12.4u m=1
 xcn2 tn2 bn2 cap_cmim w=12.4u l=12.4u m=1

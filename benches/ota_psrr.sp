@@ -20,14 +20,16 @@ xota vdd 0 sp sn outp outn vcm ib1 0 vdd vdd 0 ota
 xcip sp outn cap_cmim w=12.4u l=12.4u m=7
 xcin sn outp cap_cmim w=12.4u l=12.4u m=7
 
-xup0 vdd 0 inp refpp refnp vcm sp tp0 bp0 vdd 0 0 vdd 0 vdd vdd 0 dac_unit
-xup1 vdd 0 inp refpp refnp vcm sp tp1 bp1 vdd 0 0 vdd 0 vdd vdd 0 dac_unit
-xup2 vdd 0 inp refpp refnp vcm sp tp2 bp2 vdd 0 0 vdd 0 vdd vdd 0 dac_unit
-xup3 vdd 0 inp refpp refnp vcm sp tp3 bp3 vdd 0 0 vdd 0 vdd vdd 0 dac_unit
-xup4 vdd 0 inp refpp refnp vcm sp tp4 bp4 0 0 0 vdd 0 vdd vdd 0 dac_unit
-xup5 vdd 0 inp refpp refnp vcm sp tp5 bp5 0 0 0 vdd 0 vdd vdd 0 dac_unit
-xup6 vdd 0 inp refpp refnp vcm sp tp6 bp6 0 0 0 vdd 0 vdd vdd 0 dac_unit
-xups vdd 0 inp refpp refnp vcm sp tps bps 0 vdd 0 vdd 0 vdd vdd 0 dac_unit
+* guard line at the discharged vmeas, its gate lift as guard_drive sets it
+vlift lift 0 0.35
+xup0 vdd 0 inp refpp refnp vcm sp tp0 bp0 vdd 0 0 vdd 0 vdd vdd 0 0 lift dac_unit
+xup1 vdd 0 inp refpp refnp vcm sp tp1 bp1 vdd 0 0 vdd 0 vdd vdd 0 0 lift dac_unit
+xup2 vdd 0 inp refpp refnp vcm sp tp2 bp2 vdd 0 0 vdd 0 vdd vdd 0 0 lift dac_unit
+xup3 vdd 0 inp refpp refnp vcm sp tp3 bp3 vdd 0 0 vdd 0 vdd vdd 0 0 lift dac_unit
+xup4 vdd 0 inp refpp refnp vcm sp tp4 bp4 0 0 0 vdd 0 vdd vdd 0 0 lift dac_unit
+xup5 vdd 0 inp refpp refnp vcm sp tp5 bp5 0 0 0 vdd 0 vdd vdd 0 0 lift dac_unit
+xup6 vdd 0 inp refpp refnp vcm sp tp6 bp6 0 0 0 vdd 0 vdd vdd 0 0 lift dac_unit
+xups vdd 0 inp refpp refnp vcm sp tps bps 0 vdd 0 vdd 0 vdd vdd 0 0 lift dac_unit
 xcp0 tp0 bp0 cap_cmim w=12.4u l=12.4u m=1
 xcp1 tp1 bp1 cap_cmim w=12.4u l=12.4u m=1
 xcp2 tp2 bp2 cap_cmim w=12.4u l=12.4u m=1
@@ -37,14 +39,14 @@ xcp5 tp5 bp5 cap_cmim w=12.4u l=12.4u m=1
 xcp6 tp6 bp6 cap_cmim w=12.4u l=12.4u m=1
 xcps tps bps cap_cmim w=12.4u l=12.4u m=1
 
-xun0 vdd 0 inn refnn refpn vcm sn tn0 bn0 vdd 0 0 vdd 0 vdd vdd 0 dac_unit
-xun1 vdd 0 inn refnn refpn vcm sn tn1 bn1 vdd 0 0 vdd 0 vdd vdd 0 dac_unit
-xun2 vdd 0 inn refnn refpn vcm sn tn2 bn2 vdd 0 0 vdd 0 vdd vdd 0 dac_unit
-xun3 vdd 0 inn refnn refpn vcm sn tn3 bn3 vdd 0 0 vdd 0 vdd vdd 0 dac_unit
-xun4 vdd 0 inn refnn refpn vcm sn tn4 bn4 0 0 0 vdd 0 vdd vdd 0 dac_unit
-xun5 vdd 0 inn refnn refpn vcm sn tn5 bn5 0 0 0 vdd 0 vdd vdd 0 dac_unit
-xun6 vdd 0 inn refnn refpn vcm sn tn6 bn6 0 0 0 vdd 0 vdd vdd 0 dac_unit
-xuns vdd 0 inn refnn refpn vcm sn tns bns 0 vdd 0 vdd 0 vdd vdd 0 dac_unit
+xun0 vdd 0 inn refnn refpn vcm sn tn0 bn0 vdd 0 0 vdd 0 vdd vdd 0 0 lift dac_unit
+xun1 vdd 0 inn refnn refpn vcm sn tn1 bn1 vdd 0 0 vdd 0 vdd vdd 0 0 lift dac_unit
+xun2 vdd 0 inn refnn refpn vcm sn tn2 bn2 vdd 0 0 vdd 0 vdd vdd 0 0 lift dac_unit
+xun3 vdd 0 inn refnn refpn vcm sn tn3 bn3 vdd 0 0 vdd 0 vdd vdd 0 0 lift dac_unit
+xun4 vdd 0 inn refnn refpn vcm sn tn4 bn4 0 0 0 vdd 0 vdd vdd 0 0 lift dac_unit
+xun5 vdd 0 inn refnn refpn vcm sn tn5 bn5 0 0 0 vdd 0 vdd vdd 0 0 lift dac_unit
+xun6 vdd 0 inn refnn refpn vcm sn tn6 bn6 0 0 0 vdd 0 vdd vdd 0 0 lift dac_unit
+xuns vdd 0 inn refnn refpn vcm sn tns bns 0 vdd 0 vdd 0 vdd vdd 0 0 lift dac_unit
 xcn0 tn0 bn0 cap_cmim w=12.4u l=12.4u m=1
 xcn1 tn1 bn1 cap_cmim w=12.4u l=12.4u m=1
 xcn2 tn2 bn2 cap_cmim w=12.4u l=12.4u m=1
