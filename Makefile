@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl main check test signoff clean
+.PHONY: all netlists rtl main check test signoff clean meas-sweep
 .DELETE_ON_ERROR:
 
 all: netlists rtl main
@@ -38,6 +38,29 @@ signoff: netlists rtl
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: netlists rtl test signoff
+
+# Every unit counted at each corner and mismatch sample, then unit p0 of tt sample 1
+# counted again with the clock free through its whole ramp. The free run takes about
+# an hour, longer than signoff allows a bench, so it runs from that sample's files.
+MEAS_CORNERS := ss_cold ss_hot ff_hot tt
+MEAS_SWEEP := build/meas_sweep
+MEAS_RUNS := build/signoff/rocca_tally.sim.meas/spec/meas
+
+meas-sweep: netlists
+	@rm -rf $(MEAS_SWEEP) && mkdir -p $(MEAS_SWEEP)/free
+	@status=0; \
+	for corner in $(MEAS_CORNERS); do \
+		MEAS_UNITS=all signoff sim $(CONFIG) meas --corner $$corner --samples 3 \
+			>$(MEAS_SWEEP)/$$corner.txt 2>&1 || status=1; \
+	done; \
+	cp $(MEAS_RUNS)/tt_sample_1/header.spice $(MEAS_RUNS)/tt_sample_1/cells.spice $(MEAS_SWEEP)/free/ || status=1; \
+	SIGNOFF_HEADER=$(CURDIR)/$(MEAS_SWEEP)/free/header.spice SIGNOFF_NETLIST=$(CURDIR)/$(MEAS_SWEEP)/free/cells.spice \
+		SIGNOFF_DIR=$(CURDIR)/$(MEAS_SWEEP)/free SIGNOFF_CORNER=tt MEAS_FREE=p0 \
+		$(PYTHON) benches/meas.py >$(MEAS_SWEEP)/free_tt_sample_1.txt 2>&1 || status=1; \
+	for name in $(MEAS_CORNERS) free_tt_sample_1; do \
+		echo "== $$name"; cat $(MEAS_SWEEP)/$$name.txt; \
+	done >build/meas_sweep.txt; \
+	cat build/meas_sweep.txt; exit $$status
 
 clean:
 	rm -rf build

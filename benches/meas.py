@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Capacitor measurement on transistors: all sixteen units counted in one run, then node capacitance from .ac."""
+"""Capacitor measurement on transistors: held ramps, meas_cmp's own trip level, then a gated count."""
 
+import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -10,30 +12,53 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from benchlib import BenchError, environment, fail, run_ngspice, write_spiceinit
+from benchlib import ROOT, BenchError, environment, fail, run_ngspice, write_spiceinit
+from tally.chargenoise import count_noise_rms, integrated_rms, ramp_charge_rms, sweeps_needed
 from tally.counts import count_in_window, edge_levels
-from tally.nodecap import capacitance_from_ac, charge_capacitance
+from tally.nodecap import stepped_charge
 from tally.schedule import clocks_run, gated_clock, trip_edge
+from tally.trip import counted_units, crossing, held_errors, probe_level
 
 PERIOD = 50e-9
 CLK_DELAY = 1e-9
 EDGE = 150e-12
 SELECT_DELAY = 0.3e-9
-NORMAL_CLOCKS = 40
+NORMAL_CLOCKS = 16
 DISCHARGE_CLOCKS = 16
 ABORT_AFTER = 300
-ABORT_CLOCKS = 5
-RAMP_SPACING = 1500
-# meas_cmp trips about 4 mV above VREF_MEAS at tt, some 11 clocks after the predicted
-# crossing, so the trip window reaches further past the prediction than before it.
-LEAD_CLOCKS = 5
+ABORT_CLOCKS = 2
+RELEASE_CLOCKS = 1
+HELD_SPACING = 1500
+# A trip window opens LEAD_CLOCKS before the trip predicted from the comparator probe,
+# which leaves FRESH_CLOCKS fresh decisions of 0 and three clocks of early error. The
+# charge path tripped five clocks after the probe's prediction at tt, and meas_cmp's
+# decision near its threshold moves by about a millivolt with the solver's tolerances,
+# so the window reaches further after the prediction.
+LEAD_CLOCKS = 6
+AFTER_TRIP = 12
 FRESH_CLOCKS = 3
-AFTER_TRIP = 18
-AROUND_SWITCH = (1, 2)
-TAIL_CLOCKS = 4
 RAMP_TMAX = 2e-6
-AC_FREQUENCY = 1e5
-BIAS_POINTS = [0.0, 0.1, 0.2, 0.3, 0.4]
+LAG_BEFORE = 5e-9
+SWING = 0.4
+RATIO_LIMIT_PCT = 0.4
+NOISE_BAND = (100.0, 1e10)
+
+# replica node of the comparator probe: about one unit's plate behind a test switch
+PROBE_PLATE = 230e-15
+PROBE_SWITCH = 20e3
+PROBE_NODE = 35e-15
+PROBE_START = 0.36
+PROBE_STOP = 0.44
+PROBE_FAST = 100e-9
+
+# Each select state holds the node at 0 V, then steps it to 0.4 V. The guard follower
+# and the newly joined plate take microseconds to settle, so the holds are long.
+CAP_SETTLE = 3e-6
+CAP_RAMP = 0.5e-6
+CAP_HOLD = 2.5e-6
+CAP_AVERAGE = 0.5e-6
+CAP_TMAX = 250e-9
+CAP_LEVELS = (SWING,)
 
 UNITS = ["p0", "p1", "p2", "p3", "p4", "p5", "p6", "ps",
          "n0", "n1", "n2", "n3", "n4", "n5", "n6", "ns"]
@@ -106,11 +131,9 @@ class Schedule:
             levels[f"iso_{other}"] = isolation[other]
             levels[f"tst_{other}"] = int(other == unit)
         self.set(edge, **levels)
-        self.windows.append((edge - AROUND_SWITCH[0], edge + AROUND_SWITCH[1]))
 
     def release(self, edge):
         self.set(edge, dis=0)
-        self.windows.append((edge - AROUND_SWITCH[0], edge + AROUND_SWITCH[1]))
 
     def pwl(self, name, vdd):
         start = CLK_DELAY + SELECT_DELAY
@@ -128,43 +151,53 @@ def release_time(edge):
     return CLK_DELAY + SELECT_DELAY + edge * PERIOD
 
 
-def build_schedule(ramps=None):
-    """The whole test sequence, from normal mode through an abort to all sixteen units.
+def build_schedule(ramps=None, counted=(), free=None):
+    """The test sequence from normal mode through an abort to all sixteen units.
 
-    Without `ramps` the units are spaced far apart for the ramp pass. With the ramp
-    time of each unit (release to crossing) every unit gets a clock window around its
-    predicted trip, and the next unit is selected as the window closes.
+    Without `ramps` every unit is selected in turn, spaced far apart for the held pass.
+    With each unit's ramp time to the comparator's trip level only the counted units
+    are selected, in the sequencer's order. Each gets one clock at its release and a
+    clock window around its predicted trip, and the next unit is selected as the window
+    closes. The `free` unit has the clock running from its release to the end of its
+    window, and the sequence stops after it.
     """
     plan = Schedule()
     edge = NORMAL_CLOCKS
     plan.windows.append((0, edge))
     plan.select(edge, UNITS[0])
-    plan.release(edge + DISCHARGE_CLOCKS)
-    edge += DISCHARGE_CLOCKS + ABORT_AFTER
+    release = edge + DISCHARGE_CLOCKS
+    plan.release(release)
+    plan.windows.append((release, release + RELEASE_CLOCKS))
+    edge = release + ABORT_AFTER
     plan.select(edge)
+    plan.windows.append((edge, edge + ABORT_CLOCKS))
     edge += ABORT_CLOCKS
-    plan.windows.append((edge - ABORT_CLOCKS, edge))
 
-    for unit in UNITS:
+    order = UNITS if ramps is None else [u for u in UNITS if u in counted or u == free]
+    for unit in order:
         plan.select(edge, unit)
         release = edge + DISCHARGE_CLOCKS
         plan.release(release)
         if ramps is None:
-            plan.releases.append((unit, release, None))
-            edge = release + RAMP_SPACING
+            plan.releases.append((unit, release, None, None))
+            edge = release + HELD_SPACING
             continue
         trip = trip_edge(release_time(release) + ramps[unit], PERIOD, CLK_DELAY)
         first, last = trip - LEAD_CLOCKS, trip + AFTER_TRIP
-        if first <= release + AROUND_SWITCH[1]:
+        if first <= release + RELEASE_CLOCKS:
             raise BenchError(f"unit {unit} predicted to trip {trip - release} edges after its release")
-        plan.windows.append((first, last))
-        plan.releases.append((unit, release, (first, last)))
+        if unit == free:
+            plan.windows.append((release, last))
+        else:
+            plan.windows.append((release, release + RELEASE_CLOCKS))
+            plan.windows.append((first, last))
+        plan.releases.append((unit, release, (first, last), trip))
         edge = last
+        if unit == free:
+            break
 
     plan.select(edge)
-    stop = edge + TAIL_CLOCKS
-    plan.windows.append((edge, stop))
-    return plan, stop
+    return plan, edge + 1
 
 
 def pwl_text(points, per_line=6):
@@ -176,97 +209,100 @@ def pwl_text(points, per_line=6):
 DECK_HEAD = """\
 * rocca-tally charge path, {title}
 .include {header}
-.include cells.spice
+.include cells_area.spice
+.include {root}/benches/package.spice
 * reltol 1e-3 because 1e-4 doubles the CPU time of this long run
 .options method=gear reltol=1e-3
 
-* supply, references and bench currents
-vvdd vdd 0 {{vdd}}
+* supply and references through the package from bypassed board sources
+vvdd vdd_s 0 {{vdd}}
+xpkg_vdd vdd_s vdd 0 package
 vvss vss 0 0
 vvcm vcm_s 0 {{vcm}}
-rvcm vcm_s vcm 5
+xpkg_vcm vcm_s vcm 0 package
 vvrefp vrefp_s 0 {{vrefp}}
-rvrefp vrefp_s vrefp 5
+xpkg_vrefp vrefp_s vrefp 0 package
 vvrefn vrefn_s 0 {{vrefn}}
-rvrefn vrefn_s vrefn 5
-vvsum sum_s 0 {{vcm}}
-rvsum sum_s sum 100
+xpkg_vrefn vrefn_s vrefn 0 package
+
+* measurement pins and bias
 vvref vref_s 0 {{vref_meas}}
 rvref vref_s vref_meas 1k
-iiref iref 0 {{iref}}
-{bias}
+Cpref vref_meas 0 1p
+{bias_source}
 
 * clock through its source impedance
 {clock}
 rclk clk_s clk 100
 
+* comparator and the blocks that feed it, ahead of the rest so that a probe deck
+* holding only these draws the same mismatch
+xcmp vdd vss vmeas vref_meas clk cmp_out ib_meas meas_cmp
+Cwout cmp_out 0 10f
+{bias}
+{refcap}
+"""
+
+LOOP_HOLDS = """
+* int1 summing node, held at VCM by its integrator in phase 1
+vvsum sum_s 0 {vcm}
+rvsum sum_s sum 1k
+Csum sum 0 1p
+
 * loop switches frozen in phase 1
-vp1 p1 0 {{vdd}}
+vp1 p1 0 {vdd}
 vp1b p1b 0 0
-vp1e p1e 0 {{vdd}}
+vp1e p1e 0 {vdd}
 vp1eb p1eb 0 0
 vp2 p2 0 0
-vp2b p2b 0 {{vdd}}
-vdhi dhi 0 {{vdd}}
+vp2b p2b 0 {vdd}
+vdhi dhi 0 {vdd}
 vdlo dlo 0 0
 """
 
-DECK_CONTROL = """\
-.control
-set num_threads=1
-save v(cmp_out) v(vmeas) v(lag) v(vboost)
-tran {period} {tstop} 0 {tmax}
-meas tran vboost_mean avg v(vboost) from={settled} to={tstop}
-set boost_level = $&vboost_mean
-{lag_meas}
-linearize v(cmp_out)
-set wr_singlescale
-set wr_vecnames
-wrdata edges.txt v(cmp_out)
-delete all
-save all
-alter rhold = 1
-alter rbhold = 1
-alter vbhold dc = $boost_level
-alter vdis dc = 0
-{ac_runs}
-.endc
-.end
-"""
 
-RAMP_CONTROL = """\
-.control
-set num_threads=1
-save v(vmeas)
-tran {period} {tstop} 0 {tmax}
-{cross_meas}
-.endc
-.end
-"""
-
-
-def bias_block(netlist_text):
+def bias_lines(netlist_text):
+    """The bias cell where the library has one, else a bench current for meas_cmp."""
     if re.search(r"^\.subckt bias\s", netlist_text, re.M | re.I):
-        return ("iibias vdd ibias {ibias}\n"
+        return ("iibias vdd ibias {ibias}",
                 "xbias vdd vss ibias ib_ota1 ib_ota2 ib_meas vbn_cmp bias\n"
                 "* the integrator inputs that the other outputs feed, as fixed gate levels\n"
                 "vota1 ib_ota1 0 {vdd-0.45}\n"
                 "vota2 ib_ota2 0 {vdd-0.45}")
-    return "iib_meas vdd ib_meas {ibias}"
+    return "iib_meas vdd ib_meas {ibias}", ""
 
 
-def build_deck(env, plan, tstop, netlist_text, ramp_pass=False):
+def refcap_line(netlist_text):
+    if re.search(r"^\.subckt refcap\s", netlist_text, re.M | re.I):
+        return "xrefcap vdd 0 vrefp vrefn vcm refcap"
+    return ""
+
+
+def deck_head(env, netlist_text, title, clock):
+    bias_source, bias = bias_lines(netlist_text)
+    return DECK_HEAD.format(title=f"{env['SIGNOFF_CORNER']} {title}", header=env["SIGNOFF_HEADER"],
+                            root=ROOT, bias_source=bias_source, clock=clock, bias=bias,
+                            refcap=refcap_line(netlist_text))
+
+
+def select_points(changes, vdd):
+    """PWL points of a select from (time, level) changes, each with a real edge."""
+    points = [(0.0, changes[0][1] * vdd)]
+    value = changes[0][1]
+    for time, new in changes[1:]:
+        if new != value:
+            points += [(time, value * vdd), (time + EDGE, new * vdd)]
+            value = new
+    return points
+
+
+def charge_path(env, selects, hold, lines):
+    """The charge path and loop holds; `selects` maps each select to its PWL points."""
     vdd = env["SIGNOFF_VDD"]
-    if ramp_pass:
-        clock = "vclk clk_s 0 dc 0"
-    else:
-        clock = "vclk clk_s 0 " + pwl_text(gated_clock(plan.windows, PERIOD, CLK_DELAY, EDGE, vdd))
-    lines = [DECK_HEAD.format(title=env["SIGNOFF_CORNER"] + (" ramp pass" if ramp_pass else ""),
-                              header=env["SIGNOFF_HEADER"], bias=bias_block(netlist_text), clock=clock)]
-
+    lines.append(LOOP_HOLDS)
     lines.append("* selects and discharge from the sequencer's latches")
-    for name in plan.events:
-        lines.append(f"v{name} {name}_s 0 dc {plan.initial[name] * vdd:.4g} {pwl_text(plan.pwl(name, vdd))}")
+    for name, points in selects.items():
+        lines.append(f"v{name} {name}_s 0 dc {points[0][1]:.4g} {pwl_text(points)}")
         lines.append(f"r{name} {name}_s {name} 100")
 
     lines.append("\n* unit switches, shifters and the array")
@@ -279,6 +315,7 @@ def build_deck(env, plan, tstop, netlist_text, ramp_pass=False):
     lines.append("* gate line of each test switch")
     for unit in UNITS:
         lines.append(f"Cwtg_{unit} tg_{unit} 0 5f")
+    lines.append("xguard vdd vss vmeas vbn_cmp guard lift guard_drive")
     lines.append("xboost vdd vss clk vboost boost")
     tg = " ".join(f"tg_{u}" for u in UNITS)
     top = " ".join(f"top_{u}" for u in UNITS)
@@ -288,185 +325,395 @@ def build_deck(env, plan, tstop, netlist_text, ramp_pass=False):
     for unit in UNITS:
         lines.append(f"Cwtop_{unit} top_{unit} 0 3f")
     lines.append("Cwvmeas vmeas 0 10f")
-
-    lines.append("\n* source, comparator and its next stage")
+    lines.append("\n* charge source and its pin")
+    lines.append("iiref iref 0 {iref}")
+    lines.append("Cpiref iref 0 1p")
     lines.append("xsrc vdd vss iref vmeas isrc")
-    lines.append("xcmp vdd vss vmeas vref_meas clk cmp_out ib_meas meas_cmp")
-    lines.append("Cwout cmp_out 0 10f")
 
     lines.append("\n* selected plate below vmeas, for the trip lag")
     terms = " + ".join(f"v(tst_{u}_s)*(v(vmeas)-v(top_{u}))" for u in UNITS)
     lines.append(f"blag lag 0 v = ({terms}) / {vdd:.4g}")
 
-    lines.append("\n* node and pump holds, open during the transient and closed for .ac")
-    lines.append("vhold hold_s 0 dc 0 ac 1")
-    lines.append("rhold hold_s vmeas 1e15")
+    lines.append("\n* node hold and the current it draws")
+    lines.append(f"vhold hold_s 0 dc 0 ac 1 {hold[0]}")
+    lines.append(f"rhold hold_s vmeas {hold[1]} noisy=0")
+    lines.append("hsense nsense 0 vhold 1")
+
+
+def select_commands(unit, vdd):
+    """alter lines that put every select and isolation in the state of measuring `unit`."""
+    isolation = isolation_levels(unit) if unit else {u: int(u in SPARE.values()) for u in UNITS}
+    lines = []
+    for other in UNITS:
+        lines.append(f"alter viso_{other} dc = {isolation[other] * vdd:.4g}")
+        lines.append(f"alter vtst_{other} dc = {vdd if other == unit else 0:.4g}")
+    return lines
+
+
+def noise_commands(vdd):
+    """Current noise into the node with the spare selected, then meas_cmp's own noise and gain."""
+    low, high = NOISE_BAND
+    lines = select_commands(SPARE["p"], vdd)
+    lines += ["alter vdis dc = 0",
+              "alter vhold dc = 0.2",
+              f"noise v(nsense) vhold dec 10 {low:.4g} {high:.4g}",
+              "setplot previous",
+              "wrdata noise_node.txt onoise_spectrum",
+              f"alter vhold dc = {SWING}",
+              f"noise v(xcmp.oa, xcmp.ob) vhold dec 10 {low:.4g} {high:.4g}",
+              "setplot previous",
+              "wrdata noise_cmp.txt onoise_spectrum inoise_spectrum"]
+    return lines
+
+
+def plan_selects(plan, vdd):
+    return {name: plan.pwl(name, vdd) for name in plan.events}
+
+
+def build_held_deck(env, plan, tstop, netlist_text):
+    vdd = env["SIGNOFF_VDD"]
+    lines = [deck_head(env, netlist_text, "held pass", "vclk clk_s 0 dc 0")]
+    charge_path(env, plan_selects(plan, vdd), ("", "1e15"), lines)
+    # The pump has no clock in this pass, so a bench source holds its reservoir.
     lines.append(f"vbhold bhold_s 0 dc {2 * vdd:.4g}")
-    lines.append(f"rbhold bhold_s vboost {'1k' if ramp_pass else '1e15'}")
-
-    vref = env["vref_meas"]
-    if ramp_pass:
-        cross = []
-        for unit, release, _ in plan.releases:
-            cross.append(f"meas tran cross_{unit} when v(vmeas)={vref:.4g} rise=1 from={release_time(release):.7e}")
-            cross.append(f"echo ramp_{unit} $&cross_{unit}")
-        lines.append(RAMP_CONTROL.format(period=f"{PERIOD:.3e}", tstop=f"{tstop:.6e}",
-                                         tmax=f"{RAMP_TMAX:.3e}", cross_meas="\n".join(cross)))
-        return "\n".join(lines)
-
-    lag = []
-    for unit, release, _ in plan.releases:
-        t_release = CLK_DELAY + release * PERIOD + 2e-9
-        lag.append(f"meas tran lag_{unit} find v(lag) when v(vmeas)={vref:.4g} rise=1 from={t_release:.6e}")
-        lag.append(f"echo trip_lag_{unit} $&lag_{unit}")
-
-    ac = []
-    for unit in UNITS:
-        isolation = isolation_levels(unit)
-        for other in UNITS:
-            ac.append(f"alter viso_{other} dc = {isolation[other] * vdd:.4g}")
-            ac.append(f"alter vtst_{other} dc = {vdd if other == unit else 0:.4g}")
-        ac.append("op")
-        ac.append(f"let gate_tg = v(tg_{unit})")
-        ac.append("let gate_vmeas = v(vmeas)")
-        ac.append(f"let gate_top = v(top_{unit})")
-        ac.append(f"echo gate_{unit} $&gate_tg $&gate_vmeas $&gate_top")
-        for k, bias in enumerate(BIAS_POINTS):
-            ac.append(f"alter vhold dc = {bias}")
-            ac.append(f"ac lin 1 {AC_FREQUENCY:.4g} {AC_FREQUENCY:.4g}")
-            ac.append("let yin = -imag(i(vhold))")
-            ac.append(f"echo acimag_{unit}_{k} $&yin")
-
-    lines.append(DECK_CONTROL.format(
-        period=f"{PERIOD:.3e}", tstop=f"{tstop:.6e}", tmax=f"{RAMP_TMAX:.3e}", settled=f"{tstop - 20 * PERIOD:.6e}",
-        lag_meas="\n".join(lag), ac_runs="\n".join(ac)))
+    lines.append("rbhold bhold_s vboost 1k")
+    control = ["set num_threads=1", "save v(vmeas)",
+               f"tran {PERIOD:.3e} {tstop:.6e} 0 {RAMP_TMAX:.3e}",
+               "set wr_singlescale", "set wr_vecnames", "wrdata held.txt v(vmeas)"]
+    lines.append(".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     return "\n".join(lines)
 
 
-def read_log_values(text, prefix):
-    values = {}
-    for match in re.finditer(rf"^{prefix}(\S+)[ \t]+([^\n]+)$", text, re.M):
-        fields = match.group(2).split()
-        try:
-            values[match.group(1)] = [float(f) for f in fields]
-        except ValueError as error:
-            raise BenchError(f"unreadable {prefix}{match.group(1)} line: {match.group(2)}") from error
-    return values
+def cap_states():
+    """Select states of the stepped hold, and the step edges of each, as stepped_charge takes them."""
+    states = [None] + UNITS
+    slot = CAP_SETTLE + len(CAP_LEVELS) * (CAP_RAMP + CAP_HOLD) + CAP_RAMP
+    edges = []
+    for k in range(len(states)):
+        t = k * slot + CAP_SETTLE
+        marks = [t]
+        for _ in CAP_LEVELS:
+            marks += [marks[-1] + CAP_RAMP, marks[-1] + CAP_RAMP + CAP_HOLD]
+        edges.append(marks)
+    return states, slot, edges
 
 
-def read_edges(path):
+def build_cap_deck(env, netlist_text):
+    """The node held by a stepping source in each select state, then .noise."""
+    vdd = env["SIGNOFF_VDD"]
+    states, slot, edges = cap_states()
+    changes = {name: [] for name in ["dis"] + [f"iso_{u}" for u in UNITS] + [f"tst_{u}" for u in UNITS]}
+    for k, state in enumerate(states):
+        isolation = isolation_levels(state) if state else {u: int(u in SPARE.values()) for u in UNITS}
+        start = k * slot + SELECT_DELAY
+        changes["dis"].append((start, 0))
+        for unit in UNITS:
+            changes[f"iso_{unit}"].append((start, isolation[unit]))
+            changes[f"tst_{unit}"].append((start, int(unit == state)))
+    selects = {name: select_points(values, vdd) for name, values in changes.items()}
+    hold = [(0.0, 0.0)]
+    for marks in edges:
+        level = 0.0
+        for k, target in enumerate(CAP_LEVELS):
+            hold += [(marks[2 * k], level), (marks[2 * k + 1], target)]
+            level = target
+        hold += [(marks[-1], level), (marks[-1] + CAP_RAMP, 0.0)]
+    lines = [deck_head(env, netlist_text, "stepped hold", "vclk clk_s 0 dc 0")]
+    charge_path(env, selects, (pwl_text(hold), "1"), lines)
+    lines.append(f"vbhold bhold_s 0 dc {2 * vdd:.4g}")
+    lines.append("rbhold bhold_s vboost 1k")
+    control = ["set num_threads=1", "save i(vhold)",
+               f"tran {PERIOD:.3e} {len(states) * slot:.6e} 0 {CAP_TMAX:.3e}",
+               "set wr_singlescale", "set wr_vecnames", "wrdata cap.txt i(vhold)",
+               "delete all", "save all"]
+    control += noise_commands(vdd)
+    lines.append(".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    return "\n".join(lines)
+
+
+def build_count_deck(env, plan, tstop, netlist_text, record):
+    vdd = env["SIGNOFF_VDD"]
+    clock = "vclk clk_s 0 " + pwl_text(gated_clock(plan.windows, PERIOD, CLK_DELAY, EDGE, vdd))
+    lines = [deck_head(env, netlist_text, "gated count", clock)]
+    charge_path(env, plan_selects(plan, vdd), ("", "1e15"), lines)
+    control = ["set num_threads=1", "save v(cmp_out) v(vmeas) v(lag) v(vboost)",
+               f"tran {PERIOD:.3e} {tstop:.6e} 0 {RAMP_TMAX:.3e}",
+               f"meas tran vboost_mean avg v(vboost) from={tstop - 20 * PERIOD:.6e} to={tstop:.6e}",
+               "set wr_singlescale", "set wr_vecnames",
+               f"wrdata {record} v(cmp_out) v(vmeas) v(lag)"]
+    lines.append(".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    return "\n".join(lines)
+
+
+def build_probe_deck(env, netlist_text, iref):
+    """meas_cmp alone on a replica node that ramps through its trip at the charge rate."""
+    vdd = env["SIGNOFF_VDD"]
+    total = PROBE_PLATE + PROBE_NODE
+    fast = total * PROBE_START / PROBE_FAST
+    clocks = int((fast + total * (PROBE_STOP - PROBE_START) / iref) / PERIOD) + 2
+    clock = "vclk clk_s 0 " + pwl_text(gated_clock([(0, clocks)], PERIOD, CLK_DELAY, EDGE, vdd))
+    lines = [deck_head(env, netlist_text, "comparator probe", clock)]
+    lines.append(f"""
+* replica charge node from a bench current
+iprobe 0 plate pwl(0 0 {EDGE:.4g} {PROBE_FAST:.4g} {fast:.6e} {PROBE_FAST:.4g} {fast + EDGE:.6e} {iref:.4g})
+Cplate plate 0 {PROBE_PLATE:.4g}
+rswitch plate vmeas {PROBE_SWITCH:.4g}
+Cnode vmeas 0 {PROBE_NODE:.4g}
+* discharged at the start, as the discharge switch leaves it
+.ic v(plate)=0 v(vmeas)=0
+.control
+set num_threads=1
+save v(cmp_out) v(plate)
+tran {PERIOD:.3e} {(clocks + 1) * PERIOD:.6e} 0 {PERIOD / 10:.3e}
+set wr_singlescale
+set wr_vecnames
+wrdata probe.txt v(cmp_out) v(plate)
+.endc
+.end
+""")
+    return "\n".join(lines), fast, clocks
+
+
+def read_columns(path, count):
+    """Columns of a wrdata file with one scale column and `count` vectors."""
     path = Path(path)
     if not path.is_file():
-        raise BenchError("simulation wrote no edges.txt")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != 2 or data.shape[0] < 10:
-        raise BenchError(f"edges.txt has shape {data.shape}")
-    times, values = data[:, 0], data[:, 1]
-    expected = np.arange(times.size) * PERIOD
-    if np.max(np.abs(times - expected)) > 1e-12:
-        raise BenchError("edges.txt is not on the clock grid")
-    return values
+        raise BenchError(f"simulation wrote no {path.name}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path.name} is not a table: {error}") from error
+    if data.shape[1] != count + 1 or data.shape[0] < 2:
+        raise BenchError(f"{path.name} has shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name} holds values that are not finite")
+    return [data[:, k] for k in range(count + 1)]
+
+
+def edge_samples(times, values, edges):
+    """Values just before each rising edge k, at k periods, where the sequencer reads."""
+    at = np.asarray(edges) * PERIOD
+    if at[-1] > times[-1] + 1e-12:
+        raise BenchError("record ends before the last edge")
+    return np.interp(at, times, values)
+
+
+def fall_time(edge):
+    return CLK_DELAY + edge * PERIOD + PERIOD / 2
 
 
 def header_params(path):
     params = {}
     for match in re.finditer(r"^\.param\s+(\w+)\s*=\s*([0-9.eE+-]+)", Path(path).read_text(), re.M):
         params[match.group(1).lower()] = float(match.group(2))
-    for name in ("vdd", "vref_meas"):
+    for name in ("vdd", "vref_meas", "iref"):
         if name not in params:
             raise BenchError(f"header sets no .param {name}")
     return params
 
 
+def header_temperature(path):
+    match = re.search(r"^\.temp\s+([0-9.eE+-]+)", Path(path).read_text(), re.M)
+    if not match:
+        raise BenchError("header sets no .temp")
+    return float(match.group(1))
+
+
+def stepped_hold(folder):
+    """Node capacitance of each unit and the node current at 0.4 V in every select state."""
+    times, current = read_columns(folder / "cap.txt", 1)
+    states, _, edges = cap_states()
+    node, currents = {}, {}
+    for state, marks in zip(states, edges):
+        try:
+            charge, flats = stepped_charge(times, current, marks, CAP_AVERAGE)
+        except ValueError as error:
+            raise BenchError(f"stepped hold of {state or 'no unit'}: {error}") from error
+        currents[state or "none"] = flats[-1]
+        if state:
+            node[state] = -charge / SWING
+            if not 100e-15 < node[state] < 1e-12:
+                raise BenchError(f"unit {state} node capacitance {node[state]:.3e} F is not a unit's")
+    return node, currents
+
+
+def run_deck(deck):
+    """One ngspice run, retried once with first-order gear on a stalled time step.
+
+    The package model's board node now and then stalls the time step at a clock edge;
+    backward Euler steps through it.
+    """
+    try:
+        run_ngspice(deck)
+        return
+    except BenchError as error:
+        if "Timestep too small" not in str(error):
+            raise
+    text = deck.read_text()
+    retry = deck.with_name(deck.stem + "_euler.sp")
+    retry.write_text(text.replace(".options method=gear reltol=1e-3", ".options method=gear reltol=1e-3 maxord=1", 1))
+    run_ngspice(retry)
+    print(f"euler_retry_{deck.stem} = 1")
+
+
+def probe_trip_level(env, folder, netlist_text, iref):
+    """meas_cmp's trip level on the replica node."""
+    text, fast, clocks = build_probe_deck(env, netlist_text, iref)
+    deck = folder / "probe.sp"
+    deck.write_text(text)
+    run_deck(deck)
+    times, out, plate = read_columns(folder / "probe.txt", 2)
+    edges = np.arange(clocks + 1)
+    levels = edge_levels(edge_samples(times, out, edges), env["SIGNOFF_VDD"])
+    falls = np.interp(fall_time(edges[:-1]), times, plate)
+    settled = int(np.ceil((fast + 20 * PERIOD) / PERIOD))
+    try:
+        level, _ = probe_level(levels, falls, settled)
+    except ValueError as error:
+        raise BenchError(f"comparator probe: {error}") from error
+    return level
+
+
+def charge_noise(folder, ramp, capacitance, temperature):
+    """Count noise of one sweep from the .noise spectra: charge on the node and meas_cmp's input."""
+    frequency, node_density = read_columns(folder / "noise_node.txt", 1)
+    cmp_frequency, output, referred = read_columns(folder / "noise_cmp.txt", 2)
+    if not referred[0] > 0:
+        raise BenchError("meas_cmp has no input-referred noise at the lowest frequency")
+    gain = output[0] / referred[0]
+    charge = ramp_charge_rms(frequency, node_density, ramp)
+    threshold = integrated_rms(cmp_frequency, output) / gain
+    current = capacitance * SWING / ramp
+    counts = count_noise_rms(charge, threshold, capacitance, current, PERIOD, temperature)
+    return counts, charge, threshold
+
+
+def count_pass(env, folder, netlist_text, ramps, counted, free, name):
+    """Counts of the `counted` units from a gated run, with the trip edges and the record."""
+    vdd = env["SIGNOFF_VDD"]
+    plan, last_edge = build_schedule(ramps, counted, free)
+    deck = folder / f"{name}.sp"
+    deck.write_text(build_count_deck(env, plan, last_edge * PERIOD, netlist_text, f"{name}.txt"))
+    run_deck(deck)
+    times, out, _, lag = read_columns(folder / f"{name}.txt", 3)
+
+    samples = edge_samples(times, out, np.arange(last_edge + 1))
+    levels = np.zeros(samples.size, dtype=int)
+    counts, trips, miss = {}, {}, 0
+    for unit, release, (first, last), predicted in plan.releases:
+        if unit not in counted:
+            continue
+        start = release + 1 if unit == free else first + 1
+        try:
+            levels[start:last + 1] = edge_levels(samples[start:last + 1], vdd)
+            if unit == free:
+                ones = np.flatnonzero(levels[start:last + 1] == 1)
+                if not ones.size:
+                    raise ValueError(f"no trip between release {release} and edge {last}")
+                counts[unit] = int(ones[0])
+            else:
+                counts[unit] = count_in_window(levels, release, first, last, FRESH_CLOCKS)
+        except ValueError as error:
+            raise BenchError(f"unit {unit} in the {name} pass: {error}") from error
+        trips[unit] = release + 1 + counts[unit]
+        miss = max(miss, abs(trips[unit] - predicted))
+    return counts, trips, miss, plan, last_edge, times, lag
+
+
 def main():
     env = environment()
     params = header_params(env["SIGNOFF_HEADER"])
-    env["SIGNOFF_VDD"] = params["vdd"]
-    env["vref_meas"] = params["vref_meas"]
+    env["SIGNOFF_VDD"] = vdd = params["vdd"]
+    vref = params["vref_meas"]
+    temperature = header_temperature(env["SIGNOFF_HEADER"])
+    free = os.environ.get("MEAS_FREE", "") or None
+    if free is not None and free not in UNITS:
+        raise BenchError(f"MEAS_FREE names no unit: {free}")
+    count_all = os.environ.get("MEAS_UNITS", "") == "all" or free is not None
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
-    (folder / "cells.spice").write_text(unit_caps(netlist_text))
+    (folder / "cells_area.spice").write_text(unit_caps(netlist_text))
 
-    # ramp pass
+    # comparator trip level
+    level = probe_trip_level(env, folder, netlist_text, params["iref"])
+    print(f"cmp_trip_offset_mv = {1e3 * (level - vref):.3f}")
+
+    # held ramps and the stepped hold
     plan, last_edge = build_schedule()
-    deck = folder / "ramp.sp"
-    deck.write_text(build_deck(env, plan, last_edge * PERIOD, netlist_text, ramp_pass=True))
-    cpu = run_ngspice(deck)[0]
-    crossings = read_log_values((folder / "ramp.log").read_text(errors="replace"), "ramp_")
+    held_deck, cap_deck = folder / "held.sp", folder / "cap.sp"
+    held_deck.write_text(build_held_deck(env, plan, last_edge * PERIOD, netlist_text))
+    cap_deck.write_text(build_cap_deck(env, netlist_text))
+    run_deck(held_deck)
+    run_deck(cap_deck)
+    times, vmeas = read_columns(folder / "held.txt", 1)
     ramps = {}
-    for unit, release, _ in plan.releases:
-        crossing = crossings.get(unit)
-        ramps[unit] = crossing[0] - release_time(release) if crossing else float("nan")
-        if not 0 < ramps[unit] < (RAMP_SPACING - 1) * PERIOD:
-            raise BenchError(f"unit {unit} did not reach VREF_MEAS in the ramp pass: {crossing}")
-
-    # The clock runs only in windows around select changes, releases and the predicted
-    # trips, and rests low elsewhere. Every clock edge costs seconds of CPU time on the
-    # PSP devices, and a run with the clock free would take about 18 hours.
-    plan, last_edge = build_schedule(ramps)
-    tstop = last_edge * PERIOD
-    deck = folder / "meas.sp"
-    deck.write_text(build_deck(env, plan, tstop, netlist_text))
-    cpu += run_ngspice(deck)[0]
-    log = (folder / "meas.log").read_text(errors="replace")
-
-    # levels only where the clock ran, since the held latch reads nothing new elsewhere
-    samples = read_edges(folder / "edges.txt")
-    levels = np.zeros(samples.size, dtype=int)
-    counts = {}
-    miss = 0
-    for unit, release, (first, last) in plan.releases:
+    for unit, release, _, _ in plan.releases:
         try:
-            levels[first + 1:last + 1] = edge_levels(samples[first + 1:last + 1], env["SIGNOFF_VDD"])
-            counts[unit] = count_in_window(levels, release, first, last, FRESH_CLOCKS)
+            ramps[unit] = crossing(times, vmeas, level, release_time(release) + EDGE) - release_time(release)
         except ValueError as error:
-            raise BenchError(f"unit {unit}: {error}") from error
-        miss = max(miss, abs(counts[unit] - (last - AFTER_TRIP - release - 1)))
+            raise BenchError(f"unit {unit} in the held pass: {error}") from error
+        if not 0 < ramps[unit] < (HELD_SPACING - 1) * PERIOD:
+            raise BenchError(f"unit {unit} reached the trip level only after {ramps[unit]:.3e} s")
+    node, currents = stepped_hold(folder)
+    held = held_errors(ramps, node, SPARE)
 
-    gates = read_log_values(log, "gate_")
-    imag = read_log_values(log, "acimag_")
-    lags = read_log_values(log, "trip_lag_")
-    vdd = env["SIGNOFF_VDD"]
-    node = {}
-    for unit in UNITS:
-        gate = gates.get(unit)
-        if not gate or gate[0] < 1.5 * vdd or abs(gate[2] - gate[1]) > 1e-3:
-            raise BenchError(f"unit {unit} not selected in its .ac state: {gate}")
-        caps = []
-        for k in range(len(BIAS_POINTS)):
-            value = imag.get(f"{unit}_{k}")
-            if not value:
-                raise BenchError(f"no .ac result for unit {unit} at {BIAS_POINTS[k]} V")
-            caps.append(capacitance_from_ac(AC_FREQUENCY, value[0]))
-        node[unit] = charge_capacitance(BIAS_POINTS, caps, 0.0, BIAS_POINTS[-1])
+    # gated count
+    counted = list(UNITS) if count_all else counted_units(UNITS, held, SPARE)
+    counts, trips, miss, plan, last_edge, times, lag = count_pass(
+        env, folder, netlist_text, ramps, counted, None, "count")
 
     worst = 0.0
     for unit in UNITS:
         spare = SPARE[unit[0]]
-        if unit == spare:
-            continue
-        count_ratio = counts[unit] / counts[spare]
-        cap_ratio = node[unit] / node[spare]
-        error = 100 * abs(count_ratio - cap_ratio) / cap_ratio
-        worst = max(worst, error)
-        print(f"count_{unit} = {counts[unit]}")
+        print(f"leak_{unit}_pa = {1e12 * (currents['none'] - currents[unit]):.2f}")
         print(f"node_cap_{unit}_ff = {node[unit] * 1e15:.4f}")
+        if unit != spare:
+            print(f"held_err_{unit}_pct = {held[unit]:.4f}")
+        if unit not in counted:
+            continue
+        print(f"count_{unit} = {counts[unit]}")
+        if unit == spare:
+            print(f"spare_count = {counts[unit]}")
+            continue
+        cap_ratio = node[unit] / node[spare]
+        error = 100 * abs(counts[unit] / counts[spare] - cap_ratio) / cap_ratio
+        worst = max(worst, error)
         print(f"ratio_err_{unit}_pct = {error:.4f}")
-    for spare in SPARE.values():
-        print(f"node_cap_{spare}_ff = {node[spare] * 1e15:.4f}")
-        print(f"spare_count = {counts[spare]}")
-    for unit in UNITS:
-        value = lags.get(unit)
-        if not value:
-            raise BenchError(f"no trip lag for unit {unit}")
-        print(f"trip_lag_mv = {1e3 * value[0]:.4f}")
+    print(f"node_current_na = {1e9 * currents['none']:.4f}")
+
+    # Within a clock meas_cmp kicks vmeas away from the plate and back; five nanoseconds
+    # before the latch edge the kick has settled and only the switch drop is left.
+    for unit in counted:
+        decision = fall_time(trips[unit] - 1)
+        period = (times >= decision - PERIOD / 2 - 1e-9) & (times <= decision + PERIOD / 2 - 1e-9)
+        print(f"trip_lag_{unit}_mv = {1e3 * np.interp(decision, times, lag):.4f}")
+        print(f"settled_lag_{unit}_mv = {1e3 * np.interp(decision - LAG_BEFORE, times, lag):.4f}")
+        print(f"kick_lag_{unit}_mv = {1e3 * np.ptp(lag[period]):.4f}")
+
+    spare = SPARE["p"]
+    noise, charge, threshold = charge_noise(folder, ramps[spare], node[spare], temperature)
+    print(f"charge_noise_fc_rms = {1e15 * charge:.4f}")
+    print(f"cmp_noise_uv_rms = {1e6 * threshold:.2f}")
+    print(f"charge_noise_counts_rms = {noise:.3f}")
+    print(f"sweeps_for_0p4pct = {sweeps_needed(noise, counts[spare], RATIO_LIMIT_PCT)}")
     print(f"ratio_err_pct = {worst:.4f}")
     print(f"prediction_miss_clocks = {miss}")
     print(f"clocks_run = {clocks_run(plan.windows)}")
     print(f"clocks_nominal = {last_edge}")
-    print(f"cpu_s = {cpu:.1f}")
+
+    # one unit with the clock free through its whole ramp
+    if free is not None:
+        free_counts, _, _, free_plan, _, _, _ = count_pass(
+            env, folder, netlist_text, ramps, [free], free, "free")
+        print(f"free_count_{free} = {free_counts[free]}")
+        print(f"gated_count_{free} = {counts[free]}")
+        print(f"free_minus_gated_{free} = {free_counts[free] - counts[free]}")
+        print(f"free_clocks_run = {clocks_run(free_plan.windows)}")
+    # every ngspice run of this bench, a retried one too, and the bench itself
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}")
 
 
 if __name__ == "__main__":
