@@ -29,12 +29,12 @@ ABORT_AFTER = 300
 ABORT_CLOCKS = 2
 RELEASE_CLOCKS = 1
 HELD_SPACING = 1500
-# A trip window opens LEAD_CLOCKS before the trip predicted from the comparator probe,
-# which leaves FRESH_CLOCKS fresh decisions of 0 and three clocks of early error. The
-# charge path tripped five clocks after the probe's prediction at tt, and meas_cmp's
-# decision near its threshold moves by about a millivolt with the solver's tolerances,
-# so the window reaches further after the prediction.
-LEAD_CLOCKS = 6
+# A trip window opens LEAD_CLOCKS before the trip predicted from the comparator probe
+# and leaves FRESH_CLOCKS fresh decisions of 0 before it. The charge path has tripped
+# from more than four clocks before to five clocks after the probe's prediction, and
+# meas_cmp's decision near its threshold moves by about a millivolt with the solver's
+# tolerances, so the window reaches well to both sides.
+LEAD_CLOCKS = 10
 AFTER_TRIP = 12
 FRESH_CLOCKS = 3
 RAMP_TMAX = 2e-6
