@@ -1,8 +1,18 @@
 boost start-up with clk running at power-up
 
-vdd vdd 0 pwl(0 0 1n {vdd})
+.include $ROOT/benches/package.spice
+
+* pins through the package, decoupled on chip
+vdd vdd_src 0 pwl(0 0 1n {vdd})
+xpkg_vdd vdd_src vdd 0 package
+vrefp vrefp_src 0 {vrefp}
+xpkg_vrefp vrefp_src vrefp 0 package
+vrefn vrefn_src 0 {vrefn}
+xpkg_vrefn vrefn_src vrefn 0 package
+xrefcap vdd 0 vrefp vrefn vcm refcap
 vss vss 0 0
-vcm vcm 0 {vcm}
+vcm vcm_src 0 {vcm}
+xpkg_vcm vcm_src vcm 0 package
 
 * clock through 100 ohm, 150 ps edges
 vclk clk_src 0 pulse(0 {vdd} 5n 150p 150p 24.85n 50n)

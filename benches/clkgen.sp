@@ -1,8 +1,19 @@
 clkgen phases and latch clock
 
+.include $ROOT/benches/package.spice
+
 .options method=gear reltol=1e-4 rshunt=1e12
 
-Vdd vdd 0 {vdd}
+* supply through the package, decoupled on chip
+Vdd vdd_src 0 {vdd}
+xpkg_vdd vdd_src vdd 0 package
+vrefp vrefp_src 0 {vrefp}
+xpkg_vrefp vrefp_src vrefp 0 package
+vrefn vrefn_src 0 {vrefn}
+xpkg_vrefn vrefn_src vrefn 0 package
+vcm vcm_src 0 {vcm}
+xpkg_vcm vcm_src vcm 0 package
+xrefcap vdd 0 vrefp vrefn vcm refcap
 Vss vss 0 0
 
 * clock through a 100 ohm source with 150 ps edges, rising at 2 ns + k x 50 ns

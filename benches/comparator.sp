@@ -1,12 +1,20 @@
 flash comparators on the ladder: offset, decision time, kickback
 
+.include $ROOT/benches/package.spice
+
 .options method=gear reltol=1e-4 rshunt=1e12
 
-Vdd vdd 0 {vdd}
+* pins through the package, decoupled on chip
+Vdd vdd_src 0 {vdd}
+xpkg_vdd vdd_src vdd 0 package
 Vbias vddb 0 {vdd}
-Vrp vrefp 0 {vrefp}
-Vrn vrefn 0 {vrefn}
-Vcm vcm 0 {vcm}
+Vrp vrefp_src 0 {vrefp}
+xpkg_vrefp vrefp_src vrefp 0 package
+Vrn vrefn_src 0 {vrefn}
+xpkg_vrefn vrefn_src vrefn 0 package
+Vcm vcm_src 0 {vcm}
+xpkg_vcm vcm_src vcm 0 package
+xrefcap vdd 0 vrefp vrefn vcm refcap
 
 * unit diode of the bias cell
 Ibias vddb vbn 10u

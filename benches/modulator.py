@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Whole-circuit run: rocca-tally on transistors with the sequencer in Icarus."""
 
-import os
+import argparse
 import shutil
 import sys
 from pathlib import Path
@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from benchlib import (ROOT, BenchError, environment, fail, read_wrdata, run_ngspice,
-                      stdcell_supplement, write_spiceinit)
+                      stdcell_supplement, transient_statistics, write_spiceinit)
+from tally.codes import START_CLOCKS, first_full_output, thermometer_codes
 from tally.decimate import track_error_pct
 from tally.power import mean_power_mw
 
@@ -20,7 +21,8 @@ PERIOD = 50e-9
 CLOCKS = 256
 TONE_BIN = 5
 AMPLITUDE = 0.15
-CLK_DELAY = 1e-9
+# the clock starts once the supply and references are up, as a host would start it
+CLK_DELAY = 151e-9
 TEST_CLOCK = 64
 CODE_PINS = [f"d{k}" for k in range(7)]
 SUPPLIES = ["vdd", "vrefp", "vrefn", "vcm"]
@@ -32,29 +34,27 @@ DECK = """\
 .include {extra}
 .include {root}/spice/modulator.spice
 .include {root}/spice/rocca_tally.spice
+.include {root}/benches/package.spice
 .model seq_cosim d_cosim(simulation="ivlng" sim_args=["seq.vvp"])
-.options reltol=2e-3
+.options reltol=2e-3 method=gear
 
-* supply and references at the pins
-* The supply ramps up with the clock running: the whole circuit has no DC operating point
-* that ngspice can find, and a step from zero stalls the time step at the references.
-vvdd vdd 0 pwl(0 0 100n {{vdd}})
-vvrefp vrefp_s 0 {{vrefp}}
-rvrefp vrefp_s vrefp 5
-vvrefn vrefn_s 0 {{vrefn}}
-rvrefn vrefn_s vrefn 5
-vvcm vcm_s 0 {{vcm}}
-rvcm vcm_s vcm 5
+* supply and references through the package from bypassed board sources
+* Supply and references ramp up together before the clock starts: the whole circuit has no
+* DC operating point that ngspice can find, and a step into the decoupling rings the bond wires.
+vvdd vdd_s 0 pwl(0 0 100n {{vdd}})
+xpkg_vdd vdd_s vdd 0 package
+vvrefp vrefp_s 0 pwl(0 0 100n {{vrefp}})
+xpkg_vrefp vrefp_s vrefp 0 package
+vvrefn vrefn_s 0 pwl(0 0 100n {{vrefn}})
+xpkg_vrefn vrefn_s vrefn 0 package
+vvcm vcm_s 0 pwl(0 0 100n {{vcm}})
+xpkg_vcm vcm_s vcm 0 package
 iibias vdd ibias {{ibias}}
 iiref iref 0 {{iref}}
 vvmeas vmeas_s 0 {{vref_meas}}
 rvmeas vmeas_s vref_meas 1k
 
-* pad and ESD capacitance, estimated
-* Without it a reference pin is held by 5 ohm alone, and the DAC switching stalls the time step there.
-cpad_vrefp vrefp 0 1p
-cpad_vrefn vrefn 0 1p
-cpad_vcm vcm 0 1p
+* pad and ESD capacitance of the signal pins, estimated
 cpad_inp inp 0 1p
 cpad_inn inn 0 1p
 
@@ -65,7 +65,7 @@ vinn inn_s 0 sin({{vcm}} {amplitude} {fin} 0 0 180)
 rinn inn_s inn 100
 vclk clk_s 0 pulse(0 {{vdd}} {clk_delay} 100p 100p {high} {period})
 rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 30n 0 30.2n {{vdd}})
+vrst rst_s 0 pwl(0 0 120n 0 120.2n {{vdd}})
 rrst rst_s rst_n 1k
 vten ten_s 0 {test_pwl}
 rten ten_s test_en 1k
@@ -88,24 +88,25 @@ save v(clk) v(inp_s) v(inn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 + v(vdd) v(vrefp) v(vrefn) v(vcm) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(xip.sel0) v(xip.dis)
 * XSPICE would cut trtol to 1 for the whole circuit, doubling the time points.
 set xtrtol=7
-tran 50p {tstop} 0 2.5n uic
+tran 50p {tstop} 0 1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata {data} v(clk) v(inp_s) v(inn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 + v(vdd) v(vrefp) v(vrefn) v(vcm) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(xip.sel0) v(xip.dis)
+rusage traniter tranpoints trancuriters
 quit
 .endc
 .end
 """
 
 
-def build_deck(folder, env, title, test_mode):
+def build_deck(folder, env, title, test_mode, clocks):
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     levels = [(ROOT / "spice" / name).read_text() for name in ("modulator.spice", "rocca_tally.spice")]
     extra = folder / "stdcells.spice"
     extra.write_text("* kit standard cells used above the leaf cells\n" + stdcell_supplement(netlist, *levels))
     if test_mode:
-        rise = TEST_CLOCK * PERIOD + 10e-9
+        rise = CLK_DELAY + TEST_CLOCK * PERIOD + 9e-9
         test_pwl = f"pwl(0 0 {rise:.4e} 0 {rise + 2e-10:.4e} {{vdd}})"
     else:
         test_pwl = "dc 0"
@@ -114,7 +115,7 @@ def build_deck(folder, env, title, test_mode):
         title=title, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], extra=extra,
         root=ROOT, amplitude=AMPLITUDE, fin=TONE_BIN / (CLOCKS * PERIOD), clk_delay=CLK_DELAY,
         high=PERIOD / 2 - 100e-12, period=PERIOD, test_pwl=test_pwl,
-        tstop=CLOCKS * PERIOD + CLK_DELAY + 2e-9, data=f"{tag}.txt",
+        tstop=clocks * PERIOD + CLK_DELAY + 2e-9, data=f"{tag}.txt",
     )
     path = folder / f"{tag}.sp"
     path.write_text(deck)
@@ -127,29 +128,44 @@ def sample(time, wave, instants):
     return np.interp(instants, time, wave)
 
 
-def analyse(data, vdd):
+def analyse(data, vdd, clocks):
     time = data["time"]
-    rises = CLK_DELAY + PERIOD * np.arange(1, CLOCKS + 1)
-    falls = CLK_DELAY + PERIOD * np.arange(CLOCKS) + PERIOD / 2
+    rises = CLK_DELAY + PERIOD * np.arange(1, clocks + 1)
+    falls = CLK_DELAY + PERIOD * np.arange(clocks) + PERIOD / 2
 
     # codes read just before each rising edge, inputs at the sampling instant of the same cycle
     bits = np.array([sample(time, data[f"v({pin})"], rises - 1e-9) for pin in CODE_PINS])
-    if np.any((bits > 0.2 * vdd) & (bits < 0.8 * vdd)):
-        raise BenchError("a code pin sits between the logic levels when it is read")
-    codes = np.sum(bits > 0.5 * vdd, axis=0)
-    thermometer = bits > 0.5 * vdd
-    bubbles = int(np.sum(thermometer[1:] & ~thermometer[:-1]))
+    try:
+        codes, bubbles = thermometer_codes(bits, vdd, START_CLOCKS)
+    except ValueError as error:
+        raise BenchError(str(error))
     inputs = sample(time, data["v(inp_s)"] - data["v(inn_s)"], falls - 0.5e-9)
-    error = track_error_pct(codes, inputs)
+    error = track_error_pct(codes, inputs, drop=first_full_output(START_CLOCKS))
 
     pins = {}
     for name in SUPPLIES:
         pins[name] = (data[f"v({name})"], -data[f"i(v{name})"])
-    power = mean_power_mw(time, pins, CLK_DELAY + PERIOD * CLOCKS / 2, CLK_DELAY + PERIOD * CLOCKS)
+    power = mean_power_mw(time, pins, CLK_DELAY + PERIOD * clocks / 2, CLK_DELAY + PERIOD * clocks)
     return error, power, codes, inputs, bubbles
 
 
+def supply_at_latch(data, clocks):
+    """VDD at the pad just before each latch edge, and its lowest point in the 2 ns after."""
+    time, supply = data["time"], data["v(vdd)"]
+    falls = CLK_DELAY + PERIOD * np.arange(START_CLOCKS, clocks) + PERIOD / 2
+    before = sample(time, supply, falls - 0.2e-9)
+    lowest = np.array([np.min(supply[(time >= t) & (time <= t + 2e-9)]) for t in falls])
+    return falls, before, lowest
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--clocks", type=int, default=CLOCKS,
+                        help="shorter runs while designing; sign-off takes the default")
+    clocks = parser.parse_args().clocks
+    if clocks < START_CLOCKS + 3 * 20:
+        raise BenchError(f"{clocks} clocks leave too few decimated outputs after the start-up")
+
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = env["SIGNOFF_VDD"]
@@ -163,26 +179,36 @@ def main():
 
     # the tt test-mode run goes side by side with the plain one
     runs = [False, True] if env["SIGNOFF_CORNER"] == "tt" else [False]
-    built = [build_deck(folder, env, env["SIGNOFF_CORNER"], test_mode) for test_mode in runs]
+    built = [build_deck(folder, env, env["SIGNOFF_CORNER"], test_mode, clocks) for test_mode in runs]
     seconds = run_ngspice(*[deck for deck, _ in built])
     for test_mode, (deck, data_path), cpu in zip(runs, built, seconds):
         data = read_wrdata(data_path, [f"v({p})" for p in CODE_PINS] + [
             "v(clk)", "v(inp_s)", "v(inn_s)", "v(xip.sel0)", "v(xip.dis)",
             *[f"v({s})" for s in SUPPLIES], *[f"i(v{s})" for s in SUPPLIES]])
-        error, power, codes, inputs, bubbles = analyse(data, vdd)
+        error, power, codes, inputs, bubbles = analyse(data, vdd, clocks)
         np.savetxt(folder / (deck.stem + "_samples.txt"), np.column_stack([codes, inputs]),
                    fmt=["%d", "%.6e"], header="code input_diff_v")
+        points, iterations = transient_statistics(deck.with_suffix(".log"))
+        tag = "test_mode_" if test_mode else ""
         if test_mode:
-            late = data["time"] > TEST_CLOCK * PERIOD
+            late = data["time"] > CLK_DELAY + TEST_CLOCK * PERIOD
             if np.max(data["v(xip.sel0)"][late]) < 0.5 * vdd:
                 raise BenchError("TEST_EN was raised but unit P0 was never selected")
             print(f"test_mode_err_pct = {error:.4f}")
-            print(f"test_mode_cpu_s = {cpu:.1f}")
         else:
+            falls, before, lowest = supply_at_latch(data, clocks)
+            np.savetxt(folder / "vdd_at_latch.txt", np.column_stack([falls, before, lowest]),
+                       fmt="%.6e", header="latch_edge_s vdd_before_v vdd_lowest_after_v")
             print(f"track_err_pct = {error:.4f}")
             print(f"power_mw = {power:.4f}")
             print(f"code_bubbles = {bubbles}")
-            print(f"cpu_s = {cpu:.1f}")
+            print(f"vdd_latch_min_v = {np.min(before):.4f}")
+            print(f"vdd_latch_max_v = {np.max(before):.4f}")
+            print(f"vdd_latch_dip_mv = {1e3 * np.max(before - lowest):.2f}")
+        print(f"{tag}cpu_s = {cpu:.1f}")
+        print(f"{tag}cpu_s_per_clock = {cpu / clocks:.2f}")
+        print(f"{tag}points_per_clock = {points / clocks:.1f}")
+        print(f"{tag}iterations_per_point = {iterations / points:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 * loop gain of both integrators, differential and common mode
 
+.include $ROOT/benches/package.spice
+
 .subckt int1net vdd sp sn outp outn vcm refp refn inp inn p1 p1b p1e p1eb p2 p2b
 * guard line at the discharged vmeas, its gate lift as guard_drive sets it
 vlift lift 0 0.35
@@ -78,10 +80,16 @@ cwop outp 0 30f
 cwon outn 0 30f
 .ends
 
-vdd vdd 0 {vdd}
-vcm vcm 0 {vcm}
-vrefp refp 0 {vrefp}
-vrefn refn 0 {vrefn}
+* pins through the package, decoupled on chip
+vdd vdd_src 0 {vdd}
+xpkg_vdd vdd_src vdd 0 package
+vcm vcm_src 0 {vcm}
+xpkg_vcm vcm_src vcm 0 package
+vrefp refp_src 0 {vrefp}
+xpkg_vrefp refp_src refp 0 package
+vrefn refn_src 0 {vrefn}
+xpkg_vrefn refn_src refn 0 package
+xrefcap vdd 0 refp refn vcm refcap
 rinp vcm inp 100
 rinn vcm inn 100
 

@@ -1,13 +1,21 @@
 * first integrator supply rejection at 1 mhz
 
-vdd vdd 0 dc {vdd} ac 0
-vcm vcm 0 {vcm}
+.include $ROOT/benches/package.spice
+
+* pins through the package, decoupled on chip
+vdd vdd_src 0 dc {vdd} ac 0
+xpkg_vdd vdd_src vdd 0 package
+vcm vcm_src 0 {vcm}
+xpkg_vcm vcm_src vcm 0 package
 rinp vcm inp 100
 rinn vcm inn 100
 
 * references split by side so that the test signal moves every bottom plate of a side together
-vrpp refpp 0 dc {vrefp} ac 0
-vrnp refnp 0 dc {vrefn} ac 0
+vrpp refpp_src 0 dc {vrefp} ac 0
+xpkg_refpp refpp_src refpp 0 package
+vrnp refnp_src 0 dc {vrefn} ac 0
+xpkg_refnp refnp_src refnp 0 package
+xrefcap vdd 0 refpp refnp vcm refcap
 vrpn refpn 0 dc {vrefp} ac 0
 vrnn refnn 0 dc {vrefn} ac 0
 

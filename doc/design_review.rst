@@ -31,8 +31,9 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
      - blocker
      - Top-plate switches are lv PMOS only, held off with the gate at VDD. Leakage is budgeted
        as the sum over every device on the node, at most 5 % of the charge current.
-     - leak at ff_hot (project row ``leak``) holds the node at 0, 0.2 and 0.4 V. It reads 21.1 %,
-       mostly from the lv PMOS switches themselves, so the row is *open*.
+     - leak at ff_hot (project row ``leak``) holds the node at 0, 0.2 and 0.4 V. The lv PMOS
+       switches alone left it at 21.1 %; with the guarded plate-side switch of R11 it reads
+       3.61 %.
    * - R3
      - isrc switched on only 16 clocks before the first ramp leaves its 2 nA mirror gate
        settling with a time constant of about 2 us at 85 C, so the first count reads up to 29 %
@@ -101,3 +102,63 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
        least one unit and its spare on each side, under the same 0.4 % limit, and the coupling
        is budgeted.
      - Needs the drawn array (*open*).
+   * - R8
+     - The whole-circuit bench read the D pins at the first clock, 51 ns into the 100 ns supply
+       ramp, where all seven sit at 0.6 V, and stopped with "a code pin sits between the logic
+       levels", so every completed run would have failed.
+     - blocker
+     - Level checks and figures start after the power-up and the decimator's start-up (40
+       clocks). Only decimated outputs whose whole window lies after clock 40 enter the
+       tracking error.
+     - tests/test_codes.py (a record with a ramp, an undecided pin after the start-up, a bubble)
+       and the modulator rows at every corner.
+   * - R9
+     - With the selects held static the whole-circuit deck stopped at 227 ns with "trouble with
+       node vrefp". The references were held by 5 ohm and 1 pF and the DAC drew its charge
+       straight from the pins.
+     - blocker
+     - refcap decouples VDD and the references on chip, damped near sqrt(L/C), and every bench
+       feeds its pins through a package model (bond wire and pad) from a bypassed source.
+     - The 256-clock modulator run at every corner in ``signoff run``. The stalls that remained
+       after the decoupling came from the phase generator's delay cells and are recorded in
+       doc/failures.rst.
+   * - R10
+     - At the first cut's loaded rate a whole-circuit run is 66 minutes and CI sums to 650 to 760
+       CPU-minutes, more than its 120-minute ceiling on 8 cores.
+     - major
+     - Budgets at loaded rates, meas within 10 CPU-minutes a run, planted faults aimed at short
+       decks.
+     - Each command bench prints its CPU time (modulator also its time points a clock and Newton
+       iterations a point), and .ci/run prints its wall time.
+   * - R11
+     - The measured plate's own lv PMOS switches leak 368 pA at ff_hot, and a test-mode gate
+       level, a well at the pump level or narrowing each fall short.
+     - blocker
+     - A guarded plate-side switch in every unit: in test mode its inner node and well follow
+       vmeas through guard_drive and its gate sits about 0.3 V above, so the plate sees no lv
+       junction or oxide under bias.
+     - leak at ff_hot (project row) prints the gate, junction and channel current of every
+       device on the node; ratio at ff_hot over mismatch.
+   * - R12
+     - Area errors cancel in the count ratio against the capacitance ratio, so counting the units
+       with the largest area errors finds nothing; the outliers at ff_hot were the first unit of
+       a side.
+     - major
+     - The clocked pass counts the first unit after entering test mode or changing side, the
+       unit whose held-clock ramp strays furthest, and the spare, on each side, with the held-pass
+       error of all 14 units printed beside them. ``make meas-sweep`` counts all 16.
+     - meas at every corner and sample; ``make meas-sweep``.
+   * - R13
+     - The clock edges draw about 5 pC in a few hundred ps and nothing decoupled VDD on chip, so
+       a package model on VDD would dip 0.1 to 0.25 V at each edge.
+     - major
+     - refcap holds VDD with 250 pF of direct gate capacitance and 500 pF behind about 2 ohm.
+     - The modulator run prints VDD just before each latch edge and its dip in the 2 ns after
+       (vdd_latch_min_v, vdd_latch_dip_mv) at every corner.
+   * - R14
+     - isrc was a diode-stacked cascode whose output leaves saturation near 0.59 V at ss_cold
+       and 1.08 V, 0.19 V above the trip.
+     - minor
+     - A wide-swing cascode mirror with its cascode gate from its own bias branch.
+     - isrc deck (project row ``isrc``) at ss_cold prints the output current's change from 0 to
+       0.45 V.

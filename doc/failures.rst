@@ -18,16 +18,46 @@ Time step stalled at the reference pins
 ---------------------------------------
 
 The first 256-clock run stopped at 7.95 us with ``timestep too small`` at VREFP, and an earlier
-start from zero stopped there at 76 ns. The bench held each reference pin through 5 ohm with no
-capacitance, so the charge of the DAC switches had nowhere to go but through femtosecond time
-constants. The bench now puts an estimated 1 pF of pad and ESD capacitance on every analog pin
-and ramps the supply up over 100 ns.
+start from zero stopped there at 76 ns. The bench held each reference pin through 5 ohm and 1 pF,
+and the DAC drew its charge straight from the pins through femtosecond time constants. With the
+sequencer's selects held static the same deck stopped at 227 ns with ``trouble with node vrefp``
+at 19 Newton iterations a point.
 
-The pad capacitance did not cure it everywhere. In the whole sign-off run the ss_cold run
-stopped at 56 ns, during the supply ramp, and the ss_hot run at 5.5 us, again at VREFP, both
-with ``timestep too small``. A 600 ns ss_cold run without the pad capacitance had gone through.
-The start-up and the reference nodes of the whole-circuit deck are still numerically fragile,
-so the row ``track`` stays open at the slow corners.
+The references and VDD are now decoupled on chip by refcap, each node with a direct capacitor
+and a second one behind a damping resistor near sqrt(L/C), and every bench feeds its pins
+through a package model (0.5 ohm and 1 nH of bond wire, 1 pF of pad) from a bypassed source.
+The references ramp up with the supply, because a step into the decoupling through the bond
+wire rang the pins and stopped the time step.
+
+Code pins read during the supply ramp
+-------------------------------------
+
+The whole-circuit bench read the D pins from the first clock on, 51 ns into the 100 ns supply
+ramp, where all seven sit near 0.6 V, and raised "a code pin sits between the logic levels". A
+60-clock run stopped there, and every completed run would have failed the same way. Level checks
+and figures now start after the power-up and the decimator's start-up, 40 clocks
+(tally/codes.py): the tracking error uses only decimated outputs whose whole window lies after
+clock 40. tests/test_codes.py covers a record with a ramp.
+
+Time step stalled in the phase generator and the latches
+---------------------------------------------------------
+
+With refcap in place the whole circuit still stopped with ``timestep too small`` (cause
+unrecorded) at different times in different runs: during the supply ramp at 46.8 ns (tt) and
+64 ns (ss_cold), and at clock edges at 551 ns, 676.6 ns and 751 ns (tt) and 2.03 us (ff_hot).
+The saved node voltages at each stop showed the internal nodes of the delay cells in clkgen
+(nine dlygate4sd cells, four slow stages each) alternating in sign by about 15 mV from one
+time point to the next at the 2.5 ns step limit, which is trapezoidal ringing of stiff nodes
+that the step no longer resolves, and at the later stops the seven flash latches regenerating on
+top of it. During the ramp the same chains flipped slowly while every gate passed mid-supply.
+
+clkgen now makes its lead, gaps and clock delay with one rppd and cap_cmim node each, followed
+by one inverter (66 transistors instead of 132), which also tracks over the corners more tightly
+than gate delays: the gap is 1.10 ns at ff_hot and 2.02 ns at ss_cold (1.09 and 2.0 before), the
+P1E lead 0.70 ns and 1.42 ns. The step limit of the whole-circuit run is 1 ns instead of 2.5 ns.
+A 720 ns tt run that had stopped at 676.6 ns then went through with 139 time points and 655
+Newton iterations a clock, no more iterations than the stalled runs spent per clock. method=gear,
+itl4=100, rshunt=1e12, xmu=0.45 and reltol=5e-3 each still stopped.
 
 Sequencer image not found by d_cosim
 ------------------------------------
@@ -97,11 +127,27 @@ Top-plate switch leakage at ff_hot
 ----------------------------------
 
 At ff_hot the leakage into a selected charge node reached 21.1 % of the 2 nA charge current at
-0 V (13.8 % at 0.2 V, 10.5 % at 0.4 V), against the 5 % budget. About 18.4 % comes from the
+0 V (13.8 % at 0.2 V, 10.5 % at 0.4 V), against the 5 % budget. About 18.4 % came from the
 selected unit's own lv PMOS top-plate switches (6 um and 16 um wide, gates at VDD): gate-to-drain
-tunnelling and drain junction current of about 17 pA a micron of width. The 16 um width is set
-by settling at ss_cold, where the switch has only 0.6 V of gate drive. No fix is in place yet.
-The row ``leak`` stays open in ``signoff/pending`` with this figure.
+tunnelling and drain junction current of about 17 pA a micron of width. A test-mode gate level,
+a well at the pump level and narrowing all fell short in one-device checks.
+
+Each unit now has a guarded plate-side switch: a 24 um lv PMOS between the plate and the two
+top-plate switches, with its well on the inner node. In test mode the inner node of the selected
+unit is held at vmeas by the shared follower guard_drive, and the guard's gate sits about 0.3 V
+above it, so the plate sees almost no voltage across a junction, a channel or an oxide. The
+switch to the summing node was widened from 16 um to 32 um because it is now in series with the
+guard. The leak deck at ff_hot reads 3.61 % at 0 V (2.48 % at 0.2 V, 2.11 % at 0.4 V), and the
+deck prints each device's gate, junction and channel current.
+
+Guard follower offset and ringing
+---------------------------------
+
+The first guard_drive left the guard line 49 mV above a plate at 0 V at ff_hot, because with the
+input wells on the tail the first stage could not pull the output device's gate above the tail.
+The input wells now sit at VDD, the output sink is 10/0.13 um and the pull-up 0.3 uA, which
+leaves 4.8 mV. A 0.1 uA pull-up made the follower overshoot by about 24 % on a step, so it stays
+at 0.3 uA with a 0.4 pF Miller capacitor (11 % overshoot).
 
 Block-level failures
 --------------------

@@ -23,14 +23,6 @@ C {sg13g2_stdcells/sg13g2_inv_2.sym} 300 -600 0 0 {name=x2 VDD=VDD VSS=VSS prefi
 C {devices/lab_pin.sym} 260 -600 0 0 {name=l3 lab=ckb}
 C {devices/lab_pin.sym} 340 -600 0 1 {name=l4 lab=ck}
 T {drives two gates} 260 -640 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 500 -600 0 0 {name=x26 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 460 -600 0 0 {name=l55 lab=ckb}
-C {devices/lab_pin.sym} 540 -600 0 1 {name=l56 lab=ckd1}
-T {holds phase 2 past clk rise} 460 -640 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 700 -600 0 0 {name=x27 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 660 -600 0 0 {name=l57 lab=ckd1}
-C {devices/lab_pin.sym} 740 -600 0 1 {name=l58 lab=ckd}
-T {evens the two phase widths} 660 -640 0 0 0.2 0.2 {}
 T {early phase 1} 0 -500 0 0 0.4 0.4 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 100 -400 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} 40 -420 0 0 {name=l5 lab=p2off}
@@ -50,10 +42,6 @@ C {devices/lab_pin.sym} 660 -400 0 0 {name=l12 lab=p1eb0}
 C {devices/lab_pin.sym} 740 -400 0 1 {name=l13 lab=P1EB}
 T {line driver} 660 -440 0 0 0.2 0.2 {}
 T {phase 1, held 0.5 ns past phase 1e} 0 -300 0 0 0.4 0.4 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 100 -200 0 0 {name=x7 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 60 -200 0 0 {name=l14 lab=P1EB}
-C {devices/lab_pin.sym} 140 -200 0 1 {name=l15 lab=lead1}
-T {lead: 0.5 ns at ff_hot} 60 -240 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 500 -200 0 0 {name=x9 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} 460 -200 0 0 {name=l18 lab=lead1}
 C {devices/lab_pin.sym} 540 -200 0 1 {name=l19 lab=p1ed}
@@ -76,22 +64,7 @@ C {devices/lab_pin.sym} 1260 -200 0 0 {name=l27 lab=p1b0}
 C {devices/lab_pin.sym} 1340 -200 0 1 {name=l28 lab=P1B}
 T {line driver} 1260 -240 0 0 0.2 0.2 {}
 T {phase 2 after the 1 ns gap} 0 -100 0 0 0.4 0.4 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 100 0 0 0 {name=x14 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} 60 0 0 0 {name=l29 lab=P1B}
-C {devices/lab_pin.sym} 140 0 0 1 {name=l30 lab=gap1}
-T {gap delay from the late line} 60 -40 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 0 0 0 {name=x15 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 260 0 0 0 {name=l31 lab=gap1}
-C {devices/lab_pin.sym} 340 0 0 1 {name=l32 lab=gap2}
-T {gap delay} 260 -40 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 500 0 0 0 {name=x16 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 460 0 0 0 {name=l33 lab=gap2}
-C {devices/lab_pin.sym} 540 0 0 1 {name=l34 lab=gap3}
-T {gap delay} 460 -40 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 700 0 0 0 {name=x28 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 660 0 0 0 {name=l59 lab=gap3}
-C {devices/lab_pin.sym} 740 0 0 1 {name=l60 lab=p1off}
-T {gap: 1 ns at ff_hot with margin} 660 -40 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 900 0 0 0 {name=x17 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} 840 -20 0 0 {name=l35 lab=p1off}
 C {devices/lab_pin.sym} 840 20 0 0 {name=l36 lab=ckd}
@@ -110,22 +83,6 @@ C {devices/lab_pin.sym} 1460 0 0 0 {name=l42 lab=p2b0}
 C {devices/lab_pin.sym} 1540 0 0 1 {name=l43 lab=P2B}
 T {line driver} 1460 -40 0 0 0.2 0.2 {}
 T {phase 1 waits for phase 2 off} 0 100 0 0 0.4 0.4 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 100 200 0 0 {name=x21 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 60 200 0 0 {name=l44 lab=P2B}
-C {devices/lab_pin.sym} 140 200 0 1 {name=l45 lab=back1}
-T {gap delay from the late line} 60 160 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 200 0 0 {name=x22 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 260 200 0 0 {name=l46 lab=back1}
-C {devices/lab_pin.sym} 340 200 0 1 {name=l47 lab=back2}
-T {gap delay} 260 160 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 500 200 0 0 {name=x23 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 460 200 0 0 {name=l48 lab=back2}
-C {devices/lab_pin.sym} 540 200 0 1 {name=l49 lab=back3}
-T {gap delay} 460 160 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 700 200 0 0 {name=x29 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 660 200 0 0 {name=l61 lab=back3}
-C {devices/lab_pin.sym} 740 200 0 1 {name=l62 lab=p2off}
-T {gap: 1 ns at ff_hot with margin} 660 160 0 0 0.2 0.2 {}
 T {flash latch clock} 0 300 0 0 0.4 0.4 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 100 400 0 0 {name=x24 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} 40 380 0 0 {name=l50 lab=P1E}
@@ -136,3 +93,35 @@ C {sg13g2_stdcells/sg13g2_buf_4.sym} 300 400 0 0 {name=x25 VDD=VDD VSS=VSS prefi
 C {devices/lab_pin.sym} 260 400 0 0 {name=l53 lab=lat0}
 C {devices/lab_pin.sym} 340 400 0 1 {name=l54 lab=LAT}
 T {seven comparator clocks} 260 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 -630 0 0 {name=Rckd w=0.5e-6 l=33e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 500 -660 0 0 {name=ld1 lab=ck}
+C {sg13g2_pr/cap_cmim.sym} 500 -570 0 0 {name=Cckd model=cap_cmim w=5.6e-6 l=5.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 -540 0 0 {name=ld2 lab=VSS}
+N 500 -600 600 -600 {lab=ckd_rc}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 640 -600 0 0 {name=xickd VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 680 -600 0 1 {name=ld3 lab=ckd}
+T {holds phase 2 about 0.6 ns past clk rise} 520 -710 0 0 0.2 0.2 {}
+T {rc delay: one smooth node instead of a gate chain} 520 -688 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 -230 0 0 {name=Rlead w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 100 -260 0 0 {name=ld4 lab=P1EB}
+C {sg13g2_pr/cap_cmim.sym} 100 -170 0 0 {name=Clead model=cap_cmim w=5.6e-6 l=5.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 -140 0 0 {name=ld5 lab=VSS}
+C {devices/lab_pin.sym} 100 -200 0 1 {name=ld6 lab=lead1}
+T {lead: rc of 10 kohm and 50 ff, at least 0.5 ns at ff_hot} 120 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 -30 0 0 {name=Rgap w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 100 -60 0 0 {name=ld7 lab=P1}
+C {sg13g2_pr/cap_cmim.sym} 100 30 0 0 {name=Cgap model=cap_cmim w=5.6e-6 l=5.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 60 0 0 {name=ld8 lab=VSS}
+N 100 0 200 0 {lab=gap_rc}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 240 0 0 0 {name=xigap VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 280 0 0 1 {name=ld9 lab=p1off}
+T {gap: rc of 24 kohm and 50 ff, at least 1 ns at ff_hot} 120 -110 0 0 0.2 0.2 {}
+T {poly and mim track each other over corners better than gate delays} 120 -88 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 170 0 0 {name=Rback w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 100 140 0 0 {name=ld10 lab=P2}
+C {sg13g2_pr/cap_cmim.sym} 100 230 0 0 {name=Cback model=cap_cmim w=5.6e-6 l=5.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 260 0 0 {name=ld11 lab=VSS}
+N 100 200 200 200 {lab=back_rc}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 240 200 0 0 {name=xiback VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 280 200 0 1 {name=ld12 lab=p2off}
+T {gap back to phase 1, as the forward gap} 120 90 0 0 0.2 0.2 {}
