@@ -36,7 +36,7 @@ DECK = """\
 .include {root}/spice/rocca_tally.spice
 .include {root}/benches/package.spice
 .model seq_cosim d_cosim(simulation="ivlng" sim_args=["seq.vvp"])
-.options reltol=2e-3 method=gear
+.options reltol=2e-3
 
 * supply and references through the package from bypassed board sources
 * Supply and references ramp up together before the clock starts: the whole circuit has no

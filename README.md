@@ -21,7 +21,10 @@ INP/INN ---+---------------------------------------------------------------+
 
 The loop is a feedforward cascade of two delaying integrators with a delay-free 3-bit flash, so
 the signal transfer is one and the noise transfer is (1 - z^-1)^2. The input is sampled on the
-DAC units themselves, seven active 230 fF cap_cmim units a side plus a spare.
+DAC units themselves, seven active 230 fF cap_cmim units a side plus a spare. VDD and the three
+references are decoupled on chip by refcap (750 pF of gate on VDD, 60 pF of MIM on each
+reference, each node damped near sqrt(L/C) of a 1 nH bond wire), so the DAC and latch charge
+stays on chip and the pins carry only the recharge.
 
 ## Results
 
@@ -116,11 +119,17 @@ unit.
 In normal mode the discharge switch holds VMEAS at VSS and sinks the isrc current, so isrc is
 never switched and entering test mode moves no bias node. The conversion goes on throughout.
 
+Each unit's top plate reaches its two top-plate switches through a guarded plate-side switch.
+While a unit is measured, the shared follower guard_drive holds the guard's inner node and well
+at vmeas and lifts its gate about 0.3 V above, so the measured plate sees no lv junction, channel
+or oxide under bias, and the leakage of the top-plate switches flows into the follower instead.
+
 The host forms e'_j = a_j / a_spare - 1 on each side and corrects output level k by the summed
-estimates of the units that level switches. Shot noise of the 2 nA charge current is estimated
-at about 0.25 % rms on a single-sweep ratio, which ngspice cannot show because its devices are
-silent in transient. The host must therefore average the counts of at least 16 sweeps before it
-forms e'_j.
+estimates of the units that level switches. ngspice devices are silent in transient, so the
+count noise of a sweep is an estimate from .noise of the charge path (meas prints it): about 2.9
+counts rms at tt and 2.7 to 2.8 at ff_hot, 0.28 % rms on a single-sweep ratio, so about ten
+averaged sweeps keep the ratio within 0.4 % at 3 sigma. The host averages the counts of at least
+16 sweeps before it forms e'_j.
 
 ## Model
 
