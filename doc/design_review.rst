@@ -22,9 +22,9 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
      - blocker
      - boost pumps a reservoir to about 2 x VDD and each test switch gate is driven to it by
        its own lshift.
-     - meas prints trip_lag_mv for each unit at every corner and sample once it completes a
-       sweep, which it does not yet (*open*). The switch deck with the threshold shifted by
-       +-3 sigma at ss_cold is *open*.
+     - meas prints the plate's lag behind vmeas at each latch edge and 5 ns before it: 0.034 mV
+       at tt, the switch drop at 2 nA, while meas_cmp kicks vmeas by 6.6 to 9.3 mV within each
+       clock. The switch deck with the threshold shifted by +-3 sigma at ss_cold is *open*.
    * - R2
      - The measured unit's own lv NMOS top-plate switches leak 330 pA each into the charge node
        at ff_hot, a third of the charge current, and their spread gives 0.6 to 3 % ratio error.
@@ -41,7 +41,9 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
      - major
      - isrc is always biased. In normal mode the closed discharge switch sinks its current.
      - meas enters test mode from a normal-mode state, aborts during the first unit and
-       enters again. The bench does not yet complete a sweep (*open*).
+       enters again. The first unit after entry still reads 2.77 % high at tt, from the guard
+       follower's and the isrc cascode's own settling (doc/failures.rst), so ``ratio`` is
+       *open*.
    * - R4
      - Selects change on the rising edge that ends phase 2, racing clkgen. A bottom plate can
        move while its top plate is still on the summing node, injecting up to 0.75 of a step.
@@ -65,16 +67,18 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
      - meas holds the loop's switches in their test states and simulates only the charge path,
        boost, lshift and meas_cmp.
      - The plan's 20 ms a clock proved 150 times short with the kit's PSP models. The bench
-       now gates its clock to the edges that matter and prints its CPU time; it does not yet
-       complete a sweep (*open*).
+       gates its clock to the edges that matter, counts only the first, the worst and the spare
+       unit of each side, and prints its CPU time (730 to 1530 s a run, over the 10-minute
+       budget, *open*).
    * - R7
      - A 1 uA ideal ramp timed at vmeas leaves the plate behind when the switch is weak, so the
        node-capacitance reference was ill-defined.
      - major
      - The node capacitance is the charge from 0 to 0.4 V of the joined node, integrated from
        .ac at several bias points of the same netlist, corner and sample.
-     - meas computes the capacitance this way for every unit (tally/nodecap.py and its tests)
-       and prints it against the count ratio once a sweep completes (*open*).
+     - meas takes each unit's node charge from a held 0 to 0.4 V step of the joined node in
+       the same netlist, corner and sample (tally/nodecap.py and its tests; 0.34 % below the
+       .ac figure for p0 at tt) and prints it beside the count ratio.
    * - S1
      - The SNDR and SFDR tone near fs/80 puts its second harmonic on the band edge and its third
        at 750 kHz, outside the 500 kHz band, so a -55 dBc third harmonic would leave the row at
@@ -92,7 +96,9 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
      - major
      - The host averages the counts of at least 16 test sweeps before forming e'. The ratio
        budget gets a noise line, estimated from .noise and labelled as an estimate.
-     - The averaging rule is in the README. The .noise estimate of the charge path is *open*.
+     - The averaging rule is in the README. meas prints the .noise estimate of one sweep's
+       count noise (2.9 counts rms at tt, 2.7 to 2.8 at ff_hot, about ten sweeps for 0.4 % at
+       3 sigma), labelled as an estimate.
    * - S3
      - The ratio bench freezes the loop, but in use the other 14 active units switch beside the
        measured plate. A net coupling of 1.4 fF from bottom plates up to 0.3 V from VCM uses the
@@ -119,9 +125,9 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
      - blocker
      - refcap decouples VDD and the references on chip, damped near sqrt(L/C), and every bench
        feeds its pins through a package model (bond wire and pad) from a bypassed source.
-     - The 256-clock modulator run at every corner in ``signoff run``. The stalls that remained
-       after the decoupling came from the phase generator's delay cells and are recorded in
-       doc/failures.rst.
+     - The 256-clock modulator run at every corner in ``signoff run``. The stall at VREFP is
+       gone; the runs now stop at a flash latch edge from trapezoidal ringing of stiff nodes
+       (doc/failures.rst), so the run to the 256th clock is *open* except the tt test-mode run.
    * - R10
      - At the first cut's loaded rate a whole-circuit run is 66 minutes and CI sums to 650 to 760
        CPU-minutes, more than its 120-minute ceiling on 8 cores.
@@ -154,7 +160,8 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
      - major
      - refcap holds VDD with 250 pF of direct gate capacitance and 500 pF behind about 2 ohm.
      - The modulator run prints VDD just before each latch edge and its dip in the 2 ns after
-       (vdd_latch_min_v, vdd_latch_dip_mv) at every corner.
+       (vdd_latch_min_v, vdd_latch_dip_mv) at every corner. Over the clocks that ran, VDD stayed
+       at or above 1.1985 V at tt with dips of 1.5 mV, and 1.3182 V at ff_hot with 2.7 mV.
    * - R14
      - isrc was a diode-stacked cascode whose output leaves saturation near 0.59 V at ss_cold
        and 1.08 V, 0.19 V above the trip.

@@ -59,6 +59,38 @@ A 720 ns tt run that had stopped at 676.6 ns then went through with 139 time poi
 Newton iterations a clock, no more iterations than the stalled runs spent per clock. method=gear,
 itl4=100, rshunt=1e12, xmu=0.45 and reltol=5e-3 each still stopped.
 
+Time step at the flash latch edge at the slow corners
+-----------------------------------------------------
+
+After the phase generator change, runs still stopped with ``timestep too small`` (cause
+unrecorded) within a nanosecond after a falling clock edge, where the flash latches regenerate and
+meas_cmp and the pump switch: 676.6 ns at tt, 726.5 ns at ff_hot, 926.9 ns at ss_cold and
+1227 ns at ss_hot with the clock running through the supply ramp. The saved node voltages before
+each stop alternate in sign from one time point to the next on the pump's phase and plate nodes
+(about 100 mV), on the buffered clock (about 15 mV) and on the kit devices' internal nodes, which
+is trapezoidal ringing of stiff nodes (cap_cmim has a 55 mOhm series resistor inside, a
+femtosecond node) excited by every clock edge. Newton then fails on top of a regenerating latch.
+
+Three recorded attempts on the whole circuit:
+
+1. refcap and the package model on every pin, 2.5 ns step limit: stops during the supply ramp
+   (46.8 ns at tt) and at clock edges (551 ns and 751 ns at tt).
+2. rc delays in clkgen and a 1 ns step limit: a 720 ns tt run passed, 100-clock runs stopped at
+   the latch edge at every corner (tt 1.68 us, ss_cold 0.93 us, ss_hot 1.23 us, ff_hot 0.73 us).
+3. The clock starts after the supply and references are up (151 ns), with the 1 ns step limit: a
+   100-clock tt run passed (126 time points and 660 Newton iterations a clock, 15.1 CPU seconds a
+   clock alone). In the whole sign-off run the plain runs stopped at the latch edge of clock 117
+   at tt (6.03 us), 39 at ss_cold, 28 at ss_hot and 157 at ff_hot. The tt run with TEST_EN
+   raised completed its 256 clocks (0.080 % FS from the bench's analysis of its waveforms), but
+   the bench fails as a whole with its plain run.
+
+Also tried on the failing decks: method=gear, which damps the ringing and passed an 800 ns
+ff_hot run but took 1.6 times the time points and more than 19 CPU seconds a clock at tt;
+method=gear with reltol=5e-3 (stopped at 77 ns); a 0.5 ns step limit (an 800 ns ff_hot run
+passed); xmu=0.4 (ss_cold stopped at 227 ns); itl4=100, rshunt=1e12, reltol=1e-3 and 5e-3; the
+pump held idle (ss_cold stopped at 427 ns). None removes the ringing at an affordable cost. The
+rows ``track``, ``main_tt`` and ``power`` stay open with this record.
+
 Sequencer image not found by d_cosim
 ------------------------------------
 
@@ -113,15 +145,53 @@ needed about 2.8 CPU seconds a clock (about 18 hours a run) against the plan's 2
 costs about 60 time points and 260 iterations for the meas_cmp decision, the pump and the 16 DAC
 units, which stay in the deck to hold the loop switches in their test states.
 
-The bench now runs the clock only where an edge matters: the normal-mode lead-in, a few clocks
-around every select change and discharge release, and a window around each unit's expected
-trip, taken from a first pass with the clock held. Time keeps its nominal 50 ns a clock, so a
-count is still an edge index. A run then takes about 25 CPU minutes, and it does not yet give a
-figure. meas_cmp trips about 4 mV above VREF_MEAS at tt, 11 clocks after the predicted crossing,
-and a mismatch sample moves the trip out of even a 23-clock window. In one tt sample the time
-step stalled at the bench node that holds the summing node, which has 100 ohm and no
-capacitance. Both are open: the trip must be predicted with the comparator's own threshold, and
-the held nodes need their real capacitance.
+The bench runs the clock only where an edge matters: the normal-mode lead-in, a clock at each
+release, and a window around each counted unit's predicted trip, taken from a first pass with the
+clock held. Time keeps its nominal 50 ns a clock, so a count is still an edge index. It counts
+the first unit of each side, the worst unit of each side by the held pass and the spares, and
+prints the held-pass error of all 14 units. A run still takes 730 to 1530 CPU seconds against the
+10-minute budget, so the budget is not met.
+
+Charge-path trip window and node charge
+---------------------------------------
+
+meas_cmp tripped about 4 mV above VREF_MEAS at tt, 11 clocks after a crossing predicted at
+VREF_MEAS, and a mismatch sample moved the trip out of even a 23-clock window. The bench now
+finds the trip level with meas_cmp itself: a probe deck ramps a replica node at 2 nA with the
+clock running (its offset reads +1.66 mV at tt, +3.9, -3.0 and +6.8 mV in the ff_hot samples).
+The probe's level still moves by about 1 mV with solver tolerances, so the real trip can land up
+to 5 clocks from the prediction, and the window reaches 10 clocks before and 12 after it. The
+probe's replica plate settled at 0.6 V through gate leakage until it was started at 0 V.
+
+meas_cmp keeps its last decision: after a held stretch that ended high, its first decisions read
+high below the threshold. The last decision before every window is therefore a low one, and four
+or more clocks of warm-up give the free-running trip.
+
+Every operating point of the charge-path netlist needs gmin stepping (about 4.5 s each), so the
+node capacitance from .ac at five bias points took 10 minutes. It is now the charge of a held
+0 to 0.4 V step of the joined node, 0.34 % below the .ac figure for p0 at tt. Settling for less
+than 3 us read the capacitance 12 % high, because the guard follower and the newly joined plate
+take microseconds to settle.
+
+Charge-path time step at the board node
+---------------------------------------
+
+Some probe and count decks stopped with ``timestep too small`` at the board node of the VDD
+package model at a clock edge. The bench reruns such a deck once with first-order integration and
+prints ``euler_retry_<deck> = 1``, which about doubles that run's CPU time.
+
+First unit after entering test mode
+-----------------------------------
+
+At tt without mismatch the first unit, p0, reads 2.77 % against its capacitance ratio while every
+other counted unit stays within 0.11 %. Its leakage is that of every other unit (about 3 pA), but
+its vmeas climbs at 12.3 mV/us in the first 2 us after release against 7.8 mV/us later, about
+2.4 fC of extra charge. Every later unit is released 16 clocks after vmeas was last near 0.4 V,
+while the guard follower's inner node and the isrc cascode node are still recovering; p0 starts
+from a long-settled state, on first entry and after an abort alike. The effect is 0.34 % at
+ff_hot. No fix is in place: a discarded first ramp on each entry or a longer first discharge in
+seq, or a faster-settling guard follower, are the candidates. The rows ``ratio`` and
+``spare_count`` stay open.
 
 Top-plate switch leakage at ff_hot
 ----------------------------------

@@ -29,41 +29,58 @@ stays on chip and the pins carry only the recharge.
 ## Results
 
 All figures are simulations of the schematic on transistors (no layout is drawn yet). The
-block figures come from `signoff sim signoff/rocca_tally.toml BENCH --corner CORNER` runs of the
-current cells; the whole-circuit and charge-path figures come from the last whole `signoff run`,
-as CI runs it.
+whole-circuit, charge-path and block figures come from one whole `signoff run` of the current
+tree, as CI runs it (`.ci/run` on a fresh clone). Where a whole-circuit run stopped short, the
+figure in brackets is the bench's own analysis (`benches/modulator.py`, tally) of the waveforms
+that run saved before it stopped.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | run |
-|---|---|---|---|---|---|---|
-| track: tracking error, % FS rms | at most 3 | stopped at 10.8 us; 0.073 over its first 200 clocks, from tally on the saved waveforms | stopped at 56 ns | stopped at 5.5 us | stopped at 8.4 us | signoff run, modulator; not met |
-| main_tt: the same with TEST_EN raised at clock 64 | at most 3 | no figure, shares the stopped deck | | | | signoff run, modulator; not met |
-| power, mW | at most 4.8 | 2.95 over clocks 80 to 200 of the stopped run, from tally | | | | signoff run, modulator; not met |
-| psrr: worst of 10 mismatch samples, dB | at least 40 (stretch 50) | 62.7 | 62.6 | 59.3 | 62.8 | signoff sim ota_psrr --samples 10 |
-| settle, ns | at most 20 | 12.3 | 17.2 | 17.1 | 10.6 | signoff sim settle |
-| dm_stability, int1 / int2, deg | at least 45 | 70.9 / 101.1 | 73.6 / 100.6 | 73.4 / 99.5 | 66.6 / 102.6 | signoff sim ota_loop |
-| cm_stability, OTA1 / OTA2, deg | at least 45 | 62.9 / 68.5 | 65.8 / 69.7 | 61.7 / 67.4 | 57.8 / 64.4 | signoff sim ota_loop |
-| startup: clocks to 5 % of VBOOST | at most 100 | 14 | 21 | 19 | 12 | signoff sim boost |
-| leak (project row), % of 2 nA | at most 5 | 1.5 | | | 21.1, not met | signoff sim leak |
-| ratio, % | at most 0.4 | no figure | no figure | 0.197 (sample 2 of 3) | 1.03 (sample 2 of 3) | signoff run, meas; not met |
-| spare_count | 800 to 1300 | no figure | no figure | 1104, 1104 (sample 2) | 859, 858 (sample 2) | signoff run, meas; not met |
-| agree, sndr, sfdr | | model not built | | | | |
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| track: tracking error, % FS rms | at most 3 | stopped at clock 117 (0.092 over clocks 0 to 100) | stopped at clock 39 | stopped at clock 28 | stopped at clock 157 (0.075 over clocks 0 to 140) |
+| main_tt: the same with TEST_EN raised at clock 64 | at most 3 | no value, voided with the plain run (0.080: this run itself completed 256 clocks) | | | |
+| power, mW | at most 4.8 | no value (2.98 over clocks 50 to 100; 2.98 over clocks 128 to 256 of the test-mode run) | | | (4.03 over clocks 70 to 140) |
+| VDD at the latch edges after clock 40: lowest, and largest dip in the 2 ns after | printed | (1.1985 V, 1.5 mV) | | | (1.3182 V, 2.7 mV) |
+| psrr: worst of 10 mismatch samples, dB | at least 40 (stretch 50) | 61.1 | 60.5 | 59.0 | 61.2 |
+| settle, ns | at most 20 | 13.1 | 17.8 | 16.4 | 11.8 |
+| dm_stability, int1 / int2, deg | at least 45 | 70.5 / 101.1 | 72.9 / 100.6 | 72.9 / 99.6 | 66.3 / 102.8 |
+| cm_stability, OTA1 / OTA2, deg | at least 45 | 64.3 / 68.5 | 67.3 / 69.7 | 63.5 / 67.4 | 59.4 / 64.3 |
+| startup: clocks to 5 % of VBOOST | at most 100 | 14 | 21 | 19 | 12 |
+| leak (project row), % of 2 nA | at most 5 | | | | 3.61 |
+| isrc (project row): current change from 0 to 0.45 V, % | at most 1 | | 0.0044 | | |
+| ratio, %: worst counted unit, per sample | at most 0.4 | 2.40 (sample 3), no figure (1, 2) | no figure | no figure | 0.80, 1.21, 1.66 |
+| spare_count, P / N | 800 to 1300 | 1018 / 1020 (sample 3) | no figure | no figure | 916 / 916, 926 / 911, 920 / 919 |
+| agree, sndr, sfdr | | model not built | | | |
 
-The flash comparator's offset is 2.8 mV rms (three mismatch samples of seven comparators at tt,
-against 4 mV) and it decides within 0.97 ns at ss_cold and 0.87 ns at ss_hot (`signoff sim
-comparator`). clkgen keeps a 1.09 ns non-overlap gap and a 0.62 ns P1E lead at ff_hot, its
-smallest (`signoff sim clkgen`).
+The whole-circuit run tracks the input closely while it runs, but its plain run stops with
+`timestep too small` within a nanosecond after a falling clock edge at every corner
+(doc/failures.rst records the cause and the three attempts). At tt the run with TEST_EN raised
+completed its 256 clocks, swapped P0 for the spare from clock 67 and kept converting, but the
+bench exits with the failure of the plain run beside it, which voids both figures.
+
+The charge-path bench gave a figure in 4 of its 12 runs. The others stopped on a time-step
+failure, on a trip that landed at the edge of its clock window, or in the comparator probe. Where it ran, the first unit after entering test mode read 2.40 % off
+its capacitance ratio at tt sample 3 (p5 2.07 %, n2 1.00 %), and units at ff_hot with mismatch
+read up to 1.66 % off.
+
+clkgen keeps a 1.10 ns non-overlap gap and a 0.70 ns P1E lead at ff_hot, its smallest, and 2.02
+ns and 1.42 ns at ss_cold (`signoff sim clkgen`). The flash comparator's offset is 2.8 mV rms
+(three mismatch samples of seven comparators at tt, against 4 mV) and it decides within 0.97 ns
+at ss_cold and 0.87 ns at ss_hot (`signoff sim comparator`, run on the same comparator cell
+before this revision). Every row that is not met, and every part not built yet, stands in
+`signoff/pending` with its reason, and CI prints that list. `signoff run` therefore ends in
+SIGNOFF OPEN, not SIGNOFF PASS.
 
 ## CPU time
 
-| bench | plan | measured |
+| bench | budget | measured |
 |---|---|---|
-| modulator, 256 clocks at tt | 10 min | The first run at tt, with the first-cut logic, did not finish in its 30-minute limit (about 52 CPU-s a clock). With the leaner logic a scratch run of the bench needed 13.6 CPU-s a clock. In the last whole sign-off run the typical run stopped after about 56 CPU minutes at clock 216 with a time-step failure. |
-| meas, one sweep of 16 units | 6 min, 20 ms a clock | With the clock running through the sweep, 2.8 CPU-s a clock (about 18 hours a run, measured over 420 clocks with a raised bench current). The bench therefore runs the clock only around selects, releases and each expected trip. A gated run that completes takes 22 to 26 CPU minutes (1317 s at ss_hot, 1534 s at ff_hot); most runs do not yet complete. |
-The whole-circuit run converts and tracks while it runs, but at every corner it stops with
-`timestep too small` before its 256 clocks are done, so track, main_tt and power have no figure
-yet. The charge-path bench completed a sweep in only 2 of its 12 runs. These rows, the leakage row and every
-part not built yet are listed in `signoff/pending` with their reasons, and CI prints that list.
-`signoff run` therefore ends in SIGNOFF OPEN, not SIGNOFF PASS.
+| modulator, 256 clocks | 40 CPU-min a run under CI load (9.4 s a clock) | 15.1 CPU-s a clock alone at tt over a 100-clock run (126 accepted time points and 660 Newton iterations a clock); in the whole sign-off run the tt test-mode run, the one that completed, took about 4,000 CPU-s (15.6 s a clock, 147 time points a clock and 4.6 iterations a point). The bench prints cpu_s, time points a clock and iterations a point. |
+| meas | 10 CPU-min a run | 856 to 861 s for a run that completes, 2043 s where a deck was rerun after a time-step failure |
+| whole `.ci/run` on 8 cores | 60 min | 4606 s (77 min), the whole-circuit runs at tt setting the length |
+
+The budget of the whole-circuit run is not met. The phase generator now has 66 transistors
+instead of 132, but the guarded plate-side switches added 64 and the solver cost a clock stayed
+near the first cut's 660 iterations.
 
 ## Commands
 
@@ -71,6 +88,7 @@ part not built yet are listed in `signoff/pending` with their reasons, and CI pr
 |---|---|
 | `make` | netlists the xschem cells, compiles the sequencer and runs the whole circuit at typical |
 | `make check` | runs the pytest suite and `signoff run` on every configuration in `signoff/` |
+| `make meas-sweep` | counts all 16 units at every corner and mismatch sample, and one unit with the clock running through its whole ramp against its gated count; results in `build/meas_sweep.txt` |
 
 `make` currently ends with the whole-circuit run stopping on a time-step failure, which is
 listed open. Both need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with the XSPICE code models and
@@ -148,6 +166,6 @@ both seen.
 | `rtl/` | the sequencer in SystemVerilog |
 | `benches/` | ngspice decks and the command benches of the sign-off configuration |
 | `tally/` | measurement code: decimation, tracking error, power, counts, node capacitance |
-| `tests/` | pytest suite, its own inputs in `tests/cases/` |
+| `tests/` | pytest suite, its own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review findings and design failures |
