@@ -59,8 +59,8 @@ A 720 ns tt run that had stopped at 676.6 ns then went through with 139 time poi
 Newton iterations a clock, no more iterations than the stalled runs spent per clock. method=gear,
 itl4=100, rshunt=1e12, xmu=0.45 and reltol=5e-3 each still stopped.
 
-Time step at the flash latch edge at the slow corners
------------------------------------------------------
+Time step at the flash latch edge
+---------------------------------
 
 After the phase generator change, runs still stopped with ``timestep too small`` (cause
 unrecorded) within a nanosecond after a falling clock edge, where the flash latches regenerate and
@@ -88,7 +88,12 @@ Also tried on the failing decks: method=gear, which damps the ringing and passed
 ff_hot run but took 1.6 times the time points and more than 19 CPU seconds a clock at tt;
 method=gear with reltol=5e-3 (stopped at 77 ns); a 0.5 ns step limit (an 800 ns ff_hot run
 passed); xmu=0.4 (ss_cold stopped at 227 ns); itl4=100, rshunt=1e12, reltol=1e-3 and 5e-3; the
-pump held idle (ss_cold stopped at 427 ns). None removes the ringing at an affordable cost. The
+pump held idle (ss_cold stopped at 427 ns). On the ss_cold deck of the sign-off run, a 0.5 ns
+step limit stopped earlier (727 ns), and gmin=1e-10 stopped at the same point with the same
+iteration count, so it had no effect, and the stop is reproducible. method=gear with the 1 ns step limit ran the same ss_cold deck through clock 49,
+past its stop at clock 39, with 240 time points and 1,000 Newton iterations a clock (about 20
+CPU seconds a clock), which a 256-clock run inside the CI time cannot afford until the circuit's
+cost a clock comes down. None removes the ringing at an affordable cost. The
 rows ``track``, ``main_tt`` and ``power`` stay open with this record.
 
 Sequencer image not found by d_cosim
