@@ -90,11 +90,12 @@ method=gear with reltol=5e-3 (stopped at 77 ns); a 0.5 ns step limit (an 800 ns 
 passed); xmu=0.4 (ss_cold stopped at 227 ns); itl4=100, rshunt=1e12, reltol=1e-3 and 5e-3; the
 pump held idle (ss_cold stopped at 427 ns). On the ss_cold deck of the sign-off run, a 0.5 ns
 step limit stopped earlier (727 ns), and gmin=1e-10 stopped at the same point with the same
-iteration count, so it had no effect, and the stop is reproducible. method=gear with the 1 ns step limit ran the same ss_cold deck through clock 49,
-past its stop at clock 39, with 240 time points and 1,000 Newton iterations a clock (about 20
-CPU seconds a clock), which a 256-clock run inside the CI time cannot afford until the circuit's
-cost a clock comes down. None removes the ringing at an affordable cost. The
-rows ``track``, ``main_tt`` and ``power`` stay open with this record.
+iteration count, so it had no effect, and the stop is reproducible. method=gear with the 1 ns
+step limit ran the same ss_cold deck through clock 49, past its stop at clock 39, with 240 time
+points and 1,000 Newton iterations a clock (about 20 CPU seconds a clock), which a 256-clock run
+inside the CI time cannot afford until the circuit's cost a clock comes down. None removes the
+ringing at an affordable cost. The rows ``track``, ``main_tt`` and ``power`` stay open with this
+record.
 
 Sequencer image not found by d_cosim
 ------------------------------------
