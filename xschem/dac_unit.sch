@@ -145,6 +145,13 @@ N 2420 -30 2420 0 {}
 N 2420 0 2420 30 {}
 N 2220 0 2420 0 {}
 C {devices/lab_pin.sym} 2320 0 0 0 {name=lGG lab=guard_gate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -60 0 0 {name=MGT l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -90 0 1 {name=lMGTd lab=LIFT}
+C {devices/lab_pin.sym} 2480 -60 0 0 {name=lMGTg lab=ISO}
+C {devices/lab_pin.sym} 2520 -60 0 1 {name=lMGTb lab=VSS}
+N 2420 0 2520 0 {}
+N 2520 -30 2520 0 {}
+T {lift pass n: settles the guard gate within the discharge while lift is low} 2360 -160 0 0 0.2 0.2 {}
 T {guard gate: vss, or lift when isolated; static} 2360 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -30 0 1 {name=lMFd lab=INR}
