@@ -17,7 +17,7 @@ from tally.chargenoise import count_noise_rms, integrated_rms, ramp_charge_rms, 
 from tally.counts import count_in_window, edge_levels
 from tally.nodecap import stepped_charge
 from tally.schedule import clocks_run, gated_clock, trip_edge
-from tally.trip import counted_units, crossing, held_errors, probe_level
+from tally.trip import counted_units, crossing, held_errors, probe_level, ramp_from_record
 
 PERIOD = 50e-9
 CLK_DELAY = 1e-9
@@ -29,19 +29,21 @@ ABORT_AFTER = 300
 ABORT_CLOCKS = 2
 RELEASE_CLOCKS = 1
 HELD_SPACING = 1500
-# A trip window opens LEAD_CLOCKS before the trip predicted from the comparator probe
-# and leaves FRESH_CLOCKS fresh decisions of 0 before it. The charge path has tripped
-# from more than four clocks before to five clocks after the probe's prediction, and
-# meas_cmp's decision near its threshold moves by about a millivolt with the solver's
-# tolerances, so the window reaches well to both sides.
-LEAD_CLOCKS = 10
-AFTER_TRIP = 12
+# A trip window opens LEAD_CLOCKS before the trip predicted from the held pass and
+# needs FRESH_CLOCKS fresh decisions of 0 before the trip. A unit whose trip falls
+# outside its window is aimed again from the count run's own ramp, and the count
+# run is repeated once.
+LEAD_CLOCKS = 7
+AFTER_TRIP = 3
 FRESH_CLOCKS = 3
 RAMP_TMAX = 2e-6
 LAG_BEFORE = 5e-9
 SWING = 0.4
 RATIO_LIMIT_PCT = 0.4
 NOISE_BAND = (100.0, 1e10)
+OPTIONS = ".options method=gear reltol=1e-3"
+# First-order gear, then the same with a tenfold tighter reltol, on a stalled time step.
+RETRIES = (("euler", OPTIONS + " maxord=1"), ("tight", ".options method=gear reltol=1e-4 maxord=1"))
 
 # replica node of the comparator probe: about one unit's plate behind a test switch
 PROBE_PLATE = 230e-15
@@ -212,7 +214,7 @@ DECK_HEAD = """\
 .include cells_area.spice
 .include {root}/benches/package.spice
 * reltol 1e-3 because 1e-4 doubles the CPU time of this long run
-.options method=gear reltol=1e-3
+{options}
 
 * supply and references through the package from bypassed board sources
 vvdd vdd_s 0 {{vdd}}
@@ -280,7 +282,7 @@ def refcap_line(netlist_text):
 
 def deck_head(env, netlist_text, title, clock):
     bias_source, bias = bias_lines(netlist_text)
-    return DECK_HEAD.format(title=f"{env['SIGNOFF_CORNER']} {title}", header=env["SIGNOFF_HEADER"],
+    return DECK_HEAD.format(title=f"{env['SIGNOFF_CORNER']} {title}", header=env["SIGNOFF_HEADER"], options=OPTIONS,
                             root=ROOT, bias_source=bias_source, clock=clock, bias=bias,
                             refcap=refcap_line(netlist_text))
 
@@ -538,10 +540,10 @@ def stepped_hold(folder):
 
 
 def run_deck(deck):
-    """One ngspice run, retried once with first-order gear on a stalled time step.
+    """One ngspice run, retried on a stalled time step, never with looser tolerances.
 
-    The package model's board node now and then stalls the time step at a clock edge;
-    backward Euler steps through it.
+    The time step has stalled during the guard line's recovery after a select and at
+    a latch decision taken exactly at meas_cmp's threshold.
     """
     try:
         run_ngspice(deck)
@@ -549,11 +551,23 @@ def run_deck(deck):
     except BenchError as error:
         if "Timestep too small" not in str(error):
             raise
+        failure = error
     text = deck.read_text()
-    retry = deck.with_name(deck.stem + "_euler.sp")
-    retry.write_text(text.replace(".options method=gear reltol=1e-3", ".options method=gear reltol=1e-3 maxord=1", 1))
-    run_ngspice(retry)
-    print(f"euler_retry_{deck.stem} = 1")
+    if OPTIONS not in text:
+        raise BenchError(f"{deck.name} has no options line to retry with") from failure
+    for name, options in RETRIES:
+        retry = deck.with_name(f"{deck.stem}_{name}.sp")
+        retry.write_text(text.replace(OPTIONS, options, 1))
+        try:
+            run_ngspice(retry)
+        except BenchError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            failure = error
+            continue
+        print(f"retry_{deck.stem} = {name}")
+        return
+    raise failure
 
 
 def probe_trip_level(env, folder, netlist_text, iref):
@@ -588,18 +602,22 @@ def charge_noise(folder, ramp, capacitance, temperature):
     return counts, charge, threshold
 
 
-def count_pass(env, folder, netlist_text, ramps, counted, free, name):
-    """Counts of the `counted` units from a gated run, with the trip edges and the record."""
+def count_pass(env, folder, netlist_text, ramps, level, counted, free, name):
+    """Counts of the `counted` units from a gated run, with the trip edges and the record.
+
+    A unit whose trip is not read inside its window is listed in `missed` with the
+    ramp time that the run itself shows, and has no count.
+    """
     vdd = env["SIGNOFF_VDD"]
     plan, last_edge = build_schedule(ramps, counted, free)
     deck = folder / f"{name}.sp"
     deck.write_text(build_count_deck(env, plan, last_edge * PERIOD, netlist_text, f"{name}.txt"))
     run_deck(deck)
-    times, out, _, lag = read_columns(folder / f"{name}.txt", 3)
+    times, out, vmeas, lag = read_columns(folder / f"{name}.txt", 3)
 
     samples = edge_samples(times, out, np.arange(last_edge + 1))
     levels = np.zeros(samples.size, dtype=int)
-    counts, trips, miss = {}, {}, 0
+    counts, trips, missed, miss = {}, {}, {}, 0
     for unit, release, (first, last), predicted in plan.releases:
         if unit not in counted:
             continue
@@ -614,10 +632,31 @@ def count_pass(env, folder, netlist_text, ramps, counted, free, name):
             else:
                 counts[unit] = count_in_window(levels, release, first, last, FRESH_CLOCKS)
         except ValueError as error:
-            raise BenchError(f"unit {unit} in the {name} pass: {error}") from error
+            try:
+                missed[unit] = ramp_from_record(times, vmeas, level, release_time(release) + EDGE,
+                                                release_time(first)) + EDGE
+            except ValueError as other:
+                raise BenchError(f"unit {unit} in the {name} pass: {error}; {other}") from other
+            print(f"note: unit {unit} in the {name} pass: {error}")
+            continue
         trips[unit] = release + 1 + counts[unit]
         miss = max(miss, abs(trips[unit] - predicted))
-    return counts, trips, miss, plan, last_edge, times, lag
+    return counts, trips, missed, miss, plan, last_edge, times, lag
+
+
+def aimed_count(env, folder, netlist_text, ramps, level, counted, free, name):
+    """A count pass, repeated once with the windows aimed again where a trip fell outside."""
+    result = count_pass(env, folder, netlist_text, ramps, level, counted, free, name)
+    missed = result[2]
+    if not missed:
+        return result
+    aimed = dict(ramps)
+    aimed.update(missed)
+    result = count_pass(env, folder, netlist_text, aimed, level, counted, free, f"{name}_aimed")
+    if result[2]:
+        raise BenchError(f"trips outside their windows after aiming again: {sorted(result[2])}")
+    print(f"aimed_again_{name} = {len(missed)}")
+    return result
 
 
 def main():
@@ -661,8 +700,8 @@ def main():
 
     # gated count
     counted = list(UNITS) if count_all else counted_units(UNITS, held, SPARE)
-    counts, trips, miss, plan, last_edge, times, lag = count_pass(
-        env, folder, netlist_text, ramps, counted, None, "count")
+    counts, trips, _, miss, plan, last_edge, times, lag = aimed_count(
+        env, folder, netlist_text, ramps, level, counted, None, "count")
 
     worst = 0.0
     for unit in UNITS:
@@ -705,8 +744,8 @@ def main():
 
     # one unit with the clock free through its whole ramp
     if free is not None:
-        free_counts, _, _, free_plan, _, _, _ = count_pass(
-            env, folder, netlist_text, ramps, [free], free, "free")
+        free_counts, _, _, _, free_plan, _, _, _ = aimed_count(
+            env, folder, netlist_text, ramps, level, [free], free, "free")
         print(f"free_count_{free} = {free_counts[free]}")
         print(f"gated_count_{free} = {counts[free]}")
         print(f"free_minus_gated_{free} = {free_counts[free] - counts[free]}")

@@ -107,3 +107,31 @@ def probe_level(levels, plate_at_falls, settled, hold=3):
     if trip + hold > levels.size or not np.all(levels[trip:trip + hold] == 1):
         raise ValueError(f"the comparator did not hold its trip at edge {trip}")
     return float(0.5 * (plate[trip - 2] + plate[trip - 1])), trip
+
+
+def ramp_from_record(times, values, level, release, end, fit=2e-6):
+    """Ramp time from `release` to `level` as a counted run recorded it.
+
+    Where the record crosses the level before `end`, the crossing is used. Where the
+    run moved on at `end` below the level, the ramp is extended at its slope over the
+    last `fit` seconds before `end`. A record that falls or stays flat raises.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not release < end <= times[-1]:
+        raise ValueError(f"record of {times[-1]} s does not reach {end} from {release}")
+    try:
+        found = crossing(times, values, level, release)
+    except ValueError:
+        found = None
+    if found is not None and found <= end:
+        return found - release
+    start = max(release, end - fit)
+    span = times[(times >= start) & (times <= end)]
+    if span.size < 2:
+        span = np.linspace(start, end, 3)
+    slope = np.polyfit(span, np.interp(span, times, values), 1)[0]
+    now = float(np.interp(end, times, values))
+    if not (np.isfinite(slope) and slope > 0) or now >= level:
+        raise ValueError(f"ramp below {level} has no rising slope before {end}")
+    return end + (level - now) / slope - release

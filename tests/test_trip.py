@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tally.trip import counted_units, crossing, decision_edge, held_errors, probe_level
+from tally.trip import counted_units, crossing, decision_edge, held_errors, probe_level, ramp_from_record
 
 SPARES = {"p": "ps", "n": "ns"}
 ORDER = ["p0", "p1", "p2", "ps", "n0", "n1", "n2", "ns"]
@@ -99,3 +99,24 @@ def test_probe_level_rejects_a_trip_it_cannot_bracket():
         probe_level(chatter, falls, 10)
     with pytest.raises(ValueError):
         probe_level(chatter, falls[:20], 10)
+
+
+def test_ramp_from_a_record_that_crossed():
+    times = np.linspace(0, 100e-6, 1001)
+    values = np.clip(8e3 * (times - 10e-6), 0, None)
+    assert ramp_from_record(times, values, 0.4, 10e-6, 90e-6) == pytest.approx(50e-6, rel=1e-6)
+
+
+def test_ramp_from_a_record_cut_short_is_extended_at_its_slope():
+    times = np.linspace(0, 100e-6, 1001)
+    values = np.where(times < 40e-6, 8e3 * times, 0.0)
+    assert ramp_from_record(times, values, 0.4, 0.0, 39e-6) == pytest.approx(50e-6, rel=1e-3)
+    assert ramp_from_record(times, values, 0.4, 5e-6, 39e-6) == pytest.approx(45e-6, rel=1e-3)
+
+
+def test_ramp_from_a_flat_or_short_record_fails():
+    times = np.linspace(0, 10e-6, 101)
+    with pytest.raises(ValueError):
+        ramp_from_record(times, np.full(101, 0.1), 0.4, 0.0, 9e-6)
+    with pytest.raises(ValueError):
+        ramp_from_record(times, 1e4 * times, 0.4, 0.0, 20e-6)
