@@ -30,11 +30,12 @@ ABORT_CLOCKS = 2
 RELEASE_CLOCKS = 1
 HELD_SPACING = 1500
 # A trip window opens LEAD_CLOCKS before the trip predicted from the held pass and
-# needs FRESH_CLOCKS fresh decisions of 0 before the trip. A unit whose trip falls
-# outside its window is aimed again from the count run's own ramp, and the count
-# run is repeated once.
-LEAD_CLOCKS = 7
-AFTER_TRIP = 3
+# needs FRESH_CLOCKS fresh decisions of 0 before the trip. With the clock running,
+# meas_cmp trips some clocks away from where the held ramp crosses the probe's level
+# (8 to 9 clocks later at tt), so a unit whose trip falls outside its window is aimed
+# again by the offset that the other units showed, and the count run is repeated once.
+LEAD_CLOCKS = 10
+AFTER_TRIP = 10
 FRESH_CLOCKS = 3
 RAMP_TMAX = 2e-6
 LAG_BEFORE = 5e-9
@@ -42,8 +43,6 @@ SWING = 0.4
 RATIO_LIMIT_PCT = 0.4
 NOISE_BAND = (100.0, 1e10)
 OPTIONS = ".options method=gear reltol=1e-3"
-# First-order gear, then the same with a tenfold tighter reltol, on a stalled time step.
-RETRIES = (("euler", OPTIONS + " maxord=1"), ("tight", ".options method=gear reltol=1e-4 maxord=1"))
 
 # replica node of the comparator probe: about one unit's plate behind a test switch
 PROBE_PLATE = 230e-15
@@ -53,13 +52,17 @@ PROBE_START = 0.36
 PROBE_STOP = 0.44
 PROBE_FAST = 100e-9
 
-# Each select state holds the node at 0 V, then steps it to 0.4 V. The guard follower
-# and the newly joined plate take microseconds to settle, so the holds are long.
-CAP_SETTLE = 3e-6
-CAP_RAMP = 0.5e-6
-CAP_HOLD = 2.5e-6
+# Each select state holds the node at 0 V, then moves it to 0.4 V on a raised-cosine
+# ramp slow enough for the guard line to follow without slewing. The charge is the
+# integral of the hold current, so the ramp must have no corners and the time step is
+# held short. A 0.5 us linear step on a 250 ns step limit read single units up to 0.5 %
+# off, which the held-pass and count comparisons then showed as outliers.
+CAP_SETTLE = 2e-6
+CAP_RAMP = 2e-6
+CAP_RAMP_POINTS = 24
+CAP_HOLD = 1.5e-6
 CAP_AVERAGE = 0.5e-6
-CAP_TMAX = 250e-9
+CAP_TMAX = 100e-9
 CAP_LEVELS = (SWING,)
 
 UNITS = ["p0", "p1", "p2", "p3", "p4", "p5", "p6", "ps",
@@ -400,6 +403,12 @@ def cap_states():
     return states, slot, edges
 
 
+def smooth_ramp(start, low, high):
+    """PWL points of a raised-cosine move from `low` to `high` over CAP_RAMP from `start`."""
+    phase = np.linspace(0.0, np.pi, CAP_RAMP_POINTS + 1)
+    return [(start + CAP_RAMP * p / np.pi, low + (high - low) * (1 - np.cos(p)) / 2) for p in phase]
+
+
 def build_cap_deck(env, netlist_text):
     """The node held by a stepping source in each select state, then .noise."""
     vdd = env["SIGNOFF_VDD"]
@@ -417,9 +426,9 @@ def build_cap_deck(env, netlist_text):
     for marks in edges:
         level = 0.0
         for k, target in enumerate(CAP_LEVELS):
-            hold += [(marks[2 * k], level), (marks[2 * k + 1], target)]
+            hold += smooth_ramp(marks[2 * k], level, target)
             level = target
-        hold += [(marks[-1], level), (marks[-1] + CAP_RAMP, 0.0)]
+        hold += smooth_ramp(marks[-1], level, 0.0)
     lines = [deck_head(env, netlist_text, "stepped hold", "vclk clk_s 0 dc 0")]
     charge_path(env, selects, (pwl_text(hold), "1"), lines)
     lines.append(f"vbhold bhold_s 0 dc {2 * vdd:.4g}")
@@ -542,8 +551,9 @@ def stepped_hold(folder):
 def run_deck(deck):
     """One ngspice run, retried on a stalled time step, never with looser tolerances.
 
-    The time step has stalled during the guard line's recovery after a select and at
-    a latch decision taken exactly at meas_cmp's threshold.
+    The first retry is first-order gear, the second trapezoidal integration at the same
+    tolerances. The time step has stalled in the guard line's recovery after a select
+    and at latch decisions taken with meas_cmp's preamp balanced.
     """
     try:
         run_ngspice(deck)
@@ -553,11 +563,14 @@ def run_deck(deck):
             raise
         failure = error
     text = deck.read_text()
-    if OPTIONS not in text:
+    found = re.search(r"^\.options method=gear reltol=([0-9.eE+-]+)$", text, re.M)
+    if not found:
         raise BenchError(f"{deck.name} has no options line to retry with") from failure
-    for name, options in RETRIES:
+    retries = (("euler", f"{found.group(0)} maxord=1"),
+               ("trap", found.group(0).replace("method=gear", "method=trap")))
+    for name, options in retries:
         retry = deck.with_name(f"{deck.stem}_{name}.sp")
-        retry.write_text(text.replace(OPTIONS, options, 1))
+        retry.write_text(text.replace(found.group(0), options, 1))
         try:
             run_ngspice(retry)
         except BenchError as error:
@@ -605,8 +618,10 @@ def charge_noise(folder, ramp, capacitance, temperature):
 def count_pass(env, folder, netlist_text, ramps, level, counted, free, name):
     """Counts of the `counted` units from a gated run, with the trip edges and the record.
 
-    A unit whose trip is not read inside its window is listed in `missed` with the
-    ramp time that the run itself shows, and has no count.
+    Each counted unit's trip is also compared with the edge that would read the first
+    decision after the run's own ramp crosses `level`, in `offsets`. A unit whose trip is
+    not read inside its window has no count, and is listed in `missed` with that
+    crossing as a ramp time.
     """
     vdd = env["SIGNOFF_VDD"]
     plan, last_edge = build_schedule(ramps, counted, free)
@@ -617,11 +632,15 @@ def count_pass(env, folder, netlist_text, ramps, level, counted, free, name):
 
     samples = edge_samples(times, out, np.arange(last_edge + 1))
     levels = np.zeros(samples.size, dtype=int)
-    counts, trips, missed, miss = {}, {}, {}, 0
+    counts, trips, missed, offsets, miss = {}, {}, {}, {}, 0
     for unit, release, (first, last), predicted in plan.releases:
         if unit not in counted:
             continue
         start = release + 1 if unit == free else first + 1
+        try:
+            own = ramp_from_record(times, vmeas, level, release_time(release) + EDGE, release_time(first)) + EDGE
+        except ValueError as error:
+            raise BenchError(f"unit {unit} in the {name} pass: {error}") from error
         try:
             levels[start:last + 1] = edge_levels(samples[start:last + 1], vdd)
             if unit == free:
@@ -632,30 +651,31 @@ def count_pass(env, folder, netlist_text, ramps, level, counted, free, name):
             else:
                 counts[unit] = count_in_window(levels, release, first, last, FRESH_CLOCKS)
         except ValueError as error:
-            try:
-                missed[unit] = ramp_from_record(times, vmeas, level, release_time(release) + EDGE,
-                                                release_time(first)) + EDGE
-            except ValueError as other:
-                raise BenchError(f"unit {unit} in the {name} pass: {error}; {other}") from other
+            missed[unit] = own
             print(f"note: unit {unit} in the {name} pass: {error}")
             continue
         trips[unit] = release + 1 + counts[unit]
+        offsets[unit] = trips[unit] - trip_edge(release_time(release) + own, PERIOD, CLK_DELAY)
         miss = max(miss, abs(trips[unit] - predicted))
-    return counts, trips, missed, miss, plan, last_edge, times, lag
+    return counts, trips, missed, offsets, miss, plan, last_edge, times, lag
 
 
 def aimed_count(env, folder, netlist_text, ramps, level, counted, free, name):
     """A count pass, repeated once with the windows aimed again where a trip fell outside."""
     result = count_pass(env, folder, netlist_text, ramps, level, counted, free, name)
-    missed = result[2]
+    missed, offsets = result[2], result[3]
     if not missed:
         return result
+    if not offsets:
+        raise BenchError(f"no unit tripped inside its window in the {name} pass: {sorted(missed)}")
+    shift = int(np.median(list(offsets.values())))
     aimed = dict(ramps)
-    aimed.update(missed)
+    aimed.update({unit: ramp + shift * PERIOD for unit, ramp in missed.items()})
     result = count_pass(env, folder, netlist_text, aimed, level, counted, free, f"{name}_aimed")
     if result[2]:
         raise BenchError(f"trips outside their windows after aiming again: {sorted(result[2])}")
     print(f"aimed_again_{name} = {len(missed)}")
+    print(f"aim_shift_{name}_clocks = {shift}")
     return result
 
 
@@ -668,7 +688,7 @@ def main():
     free = os.environ.get("MEAS_FREE", "") or None
     if free is not None and free not in UNITS:
         raise BenchError(f"MEAS_FREE names no unit: {free}")
-    count_all = os.environ.get("MEAS_UNITS", "") == "all" or free is not None
+    count_all = os.environ.get("MEAS_UNITS", "") == "all"
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
@@ -700,7 +720,9 @@ def main():
 
     # gated count
     counted = list(UNITS) if count_all else counted_units(UNITS, held, SPARE)
-    counts, trips, _, miss, plan, last_edge, times, lag = aimed_count(
+    if free is not None and free not in counted:
+        counted = [u for u in UNITS if u in counted or u == free]
+    counts, trips, _, offsets, miss, plan, last_edge, times, lag = aimed_count(
         env, folder, netlist_text, ramps, level, counted, None, "count")
 
     worst = 0.0
@@ -739,12 +761,13 @@ def main():
     print(f"sweeps_for_0p4pct = {sweeps_needed(noise, counts[spare], RATIO_LIMIT_PCT)}")
     print(f"ratio_err_pct = {worst:.4f}")
     print(f"prediction_miss_clocks = {miss}")
+    print(f"trip_offset_clocks_median = {np.median(list(offsets.values())):.1f}")
     print(f"clocks_run = {clocks_run(plan.windows)}")
     print(f"clocks_nominal = {last_edge}")
 
     # one unit with the clock free through its whole ramp
     if free is not None:
-        free_counts, _, _, _, free_plan, _, _, _ = aimed_count(
+        free_counts, _, _, _, _, free_plan, _, _, _ = aimed_count(
             env, folder, netlist_text, ramps, level, [free], free, "free")
         print(f"free_count_{free} = {free_counts[free]}")
         print(f"gated_count_{free} = {counts[free]}")
