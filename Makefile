@@ -42,15 +42,17 @@ check: netlists rtl test signoff
 # Every unit counted at each corner and mismatch sample, then unit p0 of tt sample 1
 # counted again with the clock free through its whole ramp. The free run takes about
 # an hour, longer than signoff allows a bench, so it runs from that sample's files.
-MEAS_CORNERS := ss_cold ss_hot ff_hot tt
+MEAS_CORNERS ?= ss_cold ss_hot ff_hot tt
 MEAS_SWEEP := build/meas_sweep
 MEAS_RUNS := build/signoff/rocca_tally.sim.meas/spec/meas
+# one ngspice run at a time unless asked for more
+MEAS_JOBS ?= 1
 
 meas-sweep: netlists
 	@rm -rf $(MEAS_SWEEP) && mkdir -p $(MEAS_SWEEP)/free
 	@status=0; \
 	for corner in $(MEAS_CORNERS); do \
-		MEAS_UNITS=all signoff sim $(CONFIG) meas --corner $$corner --samples 3 \
+		MEAS_UNITS=all signoff sim $(CONFIG) meas --corner $$corner --samples 3 -j $(MEAS_JOBS) \
 			>$(MEAS_SWEEP)/$$corner.txt 2>&1 || status=1; \
 	done; \
 	cp $(MEAS_RUNS)/tt_sample_1/header.spice $(MEAS_RUNS)/tt_sample_1/cells.spice $(MEAS_SWEEP)/free/ || status=1; \
