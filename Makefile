@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl main check test signoff clean meas-sweep
+.PHONY: all netlists rtl main check test signoff clean meas-sweep crossings
 .DELETE_ON_ERROR:
 
 all: netlists rtl main
@@ -32,7 +32,8 @@ main: netlists rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the crossings run outside the sign-off corners and are no part of make signoff
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
 signoff: netlists rtl
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
@@ -63,6 +64,22 @@ meas-sweep: netlists
 		echo "== $$name"; cat $(MEAS_SWEEP)/$$name.txt; \
 	done >build/meas_sweep.txt; \
 	cat build/meas_sweep.txt; exit $$status
+
+# Block decks once at each crossing of the specification's ranges outside the sign-off
+# corners, two ngspice runs at a time, judged against the rows of $(CONFIG).
+CROSSINGS := signoff/crossings.toml
+CROSSING_CORNERS := ff_hot_low,ss_cold_bcs,ff_hot_wcs
+CROSSING_BENCHES := ota_psrr settle ota_loop boost comparator clkgen leak isrc
+CROSSING_JOBS ?= 2
+
+crossings: netlists
+	@mkdir -p build
+	@status=0; \
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out build/crossings \
+		>build/crossings.log 2>&1 || status=1; \
+	$(PYTHON) benches/crossings.py --config $(CROSSINGS) --rows $(CONFIG) --stdout build/crossings.log \
+		--runs build/crossings --out build/crossings.txt || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
