@@ -36,7 +36,10 @@ DECK = """\
 .include {root}/spice/rocca_tally.spice
 .include {root}/benches/package.spice
 .model seq_cosim d_cosim(simulation="ivlng" sim_args=["seq.vvp"])
-.options reltol=2e-3
+* Second-order gear, because under the trapezoidal rule the internal nodes of the kit devices
+* ring from step to step, and a Newton iterate thrown far off makes the PSP model return NaN at a
+* latch edge, from which ngspice does not recover.
+.options reltol=2e-3 method=gear maxord=2
 
 * supply and references through the package from bypassed board sources
 * Supply and references ramp up together before the clock starts: the whole circuit has no
