@@ -31,12 +31,15 @@ RELEASE_CLOCKS = 1
 HELD_SPACING = 1500
 # A trip window opens LEAD_CLOCKS before the trip predicted from the held pass and
 # needs FRESH_CLOCKS fresh decisions of 0 before the trip. With the clock running,
-# meas_cmp trips some clocks away from where the held ramp crosses the probe's level
-# (8 to 9 clocks later at tt), so a unit whose trip falls outside its window is aimed
-# again by the offset that the other units showed, and the count run is repeated once.
-LEAD_CLOCKS = 10
-AFTER_TRIP = 10
-FRESH_CLOCKS = 3
+# meas_cmp trips some clocks after the held ramp crosses the probe's level (8 to 9
+# clocks at tt, up to 15 at ff_hot), and in the first clocks after a window opens it
+# can trip early: at tt sample 2 unit p0 read 1 at edge 1358 with windows opening at
+# 1355 and 1357, and still 0 at edge 1368 with the window opening at 1358. A unit whose
+# trip falls outside its window is aimed again by the offset of the other units, and
+# the count run is repeated once.
+LEAD_CLOCKS = 16
+AFTER_TRIP = 20
+FRESH_CLOCKS = 12
 RAMP_TMAX = 2e-6
 LAG_BEFORE = 5e-9
 SWING = 0.4
