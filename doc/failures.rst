@@ -94,8 +94,31 @@ iteration count, so it had no effect, and the stop is reproducible. method=gear 
 step limit ran the same ss_cold deck through clock 49, past its stop at clock 39, with 240 time
 points and 1,000 Newton iterations a clock (about 20 CPU seconds a clock), which a 256-clock run
 inside the CI time cannot afford until the circuit's cost a clock comes down. None removes the
-ringing at an affordable cost. The rows ``track``, ``main_tt`` and ``power`` stay open with this
-record.
+ringing at an affordable cost.
+
+NaN from the MOS model at the latch edge
+----------------------------------------
+
+The stop itself is a NaN, not a stiff node. With ``set ngdebug`` the ss_hot deck of the sign-off
+run reports every node as NaN before it stops at 1.57689 us, and ngspice never leaves that state:
+every retry at a smaller step starts from the same poisoned iterate until the step reaches 1.25e-21
+s, which is why the cause reads ``unrecorded``. A floating-point trap on invalid operations, armed
+late in that run, caught the first NaN in a ``log`` of a negative number inside the PSP model of
+``xls_p2.xm3``, the hv PMOS pull-up of a level shifter, sitting at a Vds of a few microvolts on the
+pump level. The same trap on the tt deck, which stops at 6.02664 us as in the sign-off run, caught
+the first NaN in ``xls_n2.xm1``, the hv NMOS of another level shifter. A one-device check puts the
+same trap on an hv PMOS at terminal voltages of tens of volts, which only a Newton iterate thrown
+far off reaches. The trapezoidal rule's step-to-step ringing of the internal source, drain and bulk
+nodes of the kit devices feeds such iterates at the latch edge, where the largest steps meet the
+fastest nodes.
+
+Second-order gear removes the ringing. On the decks that stopped, gear with the 1 ns step limit
+ran 3.2 us (61 clocks) at ss_hot, ss_cold and ff_hot without a stop, where the trapezoidal rule
+had stopped at clocks 28 and 39 and xmu=0.3 at clock 19 at ss_hot and during the supply ramp at
+ss_cold. Gear with trtol raised to 12 or 20 (to win back time points) stopped during the supply
+ramp, so trtol stays at 7. The whole-circuit bench now runs on gear. It costs about 1.5 times the
+time points of the trapezoidal rule (214 against 139 a clock at tt) and 1.4 times the CPU: about
+20 CPU seconds a clock with the machine loaded, so a 256-clock run takes about 90 minutes.
 
 Sequencer image not found by d_cosim
 ------------------------------------
