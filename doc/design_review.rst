@@ -24,7 +24,9 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
        its own lshift.
      - meas prints the plate's lag behind vmeas at each latch edge and 5 ns before it: 0.034 mV
        at tt, the switch drop at 2 nA, while meas_cmp kicks vmeas by 6.6 to 9.3 mV within each
-       clock. The switch deck with the threshold shifted by +-3 sigma at ss_cold is *open*.
+       clock. The switch_vth deck at ss_cold shifts the switch threshold by -3, 0 and +3
+       sigma (12.8 mV for its 0.3/1 um) and reads a lag of 0.034, 0.035 and 0.036 mV at the
+       trip, a spread of 0.003 mV against about 0.5 mV a count.
    * - R2
      - The measured unit's own lv NMOS top-plate switches leak 330 pA each into the charge node
        at ff_hot, a third of the charge current, and their spread gives 0.6 to 3 % ratio error.
@@ -41,9 +43,10 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
      - major
      - isrc is always biased. In normal mode the closed discharge switch sinks its current.
      - meas enters test mode from a normal-mode state, aborts during the first unit and
-       enters again. The first unit after entry still reads 2.77 % high at tt, from the guard
-       follower's and the isrc cascode's own settling (doc/failures.rst), so ``ratio`` is
-       *open*.
+       enters again. The first unit after entry read 2.77 % high at tt because the selected
+       unit's guard gate recovered slowly from the kick of its falling plate. An NMOS pass on
+       that gate brought p0's early slope in line with the other units (doc/failures.rst).
+       ``ratio`` stays *open* until every corner and sample gives its figure.
    * - R4
      - Selects change on the rising edge that ends phase 2, racing clkgen. A bottom plate can
        move while its top plate is still on the summing node, injecting up to 0.75 of a step.

@@ -185,42 +185,53 @@ Charge-path trip window and node charge
 ---------------------------------------
 
 meas_cmp tripped about 4 mV above VREF_MEAS at tt, 11 clocks after a crossing predicted at
-VREF_MEAS, and a mismatch sample moved the trip out of even a 23-clock window. The bench now
-finds the trip level with meas_cmp itself: a probe deck ramps a replica node at 2 nA with the
-clock running (its offset reads +1.66 mV at tt, +3.9, -3.0 and +6.8 mV in the ff_hot samples).
-The probe's level still moves by about 1 mV with solver tolerances, so the real trip can land up
-to 5 clocks from the prediction, and the window reaches 10 clocks before and 12 after it. The
-probe's replica plate settled at 0.6 V through gate leakage until it was started at 0 V.
+VREF_MEAS, and a mismatch sample moved the trip out of even a 23-clock window. The bench now finds
+the trip level with meas_cmp itself: a probe deck ramps a replica node at 2 nA with the clock
+running (its offset reads +1.66 mV at tt, +3.9, -3.0 and +6.8 mV in the ff_hot samples). The
+probe's level still moves by about 1 mV with solver tolerances. The probe's replica plate settled
+at 0.6 V through gate leakage until it was started at 0 V.
 
 meas_cmp keeps its last decision: after a held stretch that ended high, its first decisions read
 high below the threshold. The last decision before every window is therefore a low one, and four
 or more clocks of warm-up give the free-running trip.
 
 Every operating point of the charge-path netlist needs gmin stepping (about 4.5 s each), so the
-node capacitance from .ac at five bias points took 10 minutes. It is now the charge of a held
-0 to 0.4 V step of the joined node, 0.34 % below the .ac figure for p0 at tt. Settling for less
-than 3 us read the capacitance 12 % high, because the guard follower and the newly joined plate
-take microseconds to settle.
+node capacitance from .ac at five bias points took 10 minutes. It is the charge of a held 0 to
+0.4 V step of the joined node instead. A 0.5 us linear step on a 250 ns step limit integrated a
+spiky current and put single units up to 0.5 % off, which showed as outliers in both the
+held-pass and the count comparison (p5 2.07 % and n2 1.00 % at tt sample 3). The step is now a
+2 us raised-cosine ramp on a 100 ns step limit. Rerunning the held ramps with reltol 1e-4 moved
+every unit by the same -0.003 to -0.030 %, so the ramps were never the cause.
+
+With the clock running, meas_cmp trips 8 to 9 clocks after the held ramp crosses the probe's
+level at tt, and 11 to 15.5 clocks after at ff_hot, which the replica probe does not capture, and
+it can trip early in the first clocks after a gated window opens. The windows open 16 clocks
+ahead of the prediction, reach 20 clocks after it and need 12 decisions of 0 before the trip. A
+unit that misses its window is aimed again by the median offset of the units that tripped, and a
+second miss fails the run.
 
 Charge-path time step at the board node
 ---------------------------------------
 
-Some probe and count decks stopped with ``timestep too small`` at the board node of the VDD
-package model at a clock edge. The bench reruns such a deck once with first-order integration and
-prints ``euler_retry_<deck> = 1``, which about doubles that run's CPU time.
+Some probe and count decks stopped with ``timestep too small`` naming the board node of the VDD
+package model, for example at a meas_cmp decision taken with its preamp outputs balanced at
+201.177 us at ff_hot. The board node is the first node that ngspice tests, so the name points
+to a NaN in the solution, the same stop as in the whole-circuit run. The bench reruns such a
+deck with first-order gear and then with the trapezoidal rule, and prints which retry ran.
 
 First unit after entering test mode
 -----------------------------------
 
-At tt without mismatch the first unit, p0, reads 2.77 % against its capacitance ratio while every
-other counted unit stays within 0.11 %. Its leakage is that of every other unit (about 3 pA), but
-its vmeas climbs at 12.3 mV/us in the first 2 us after release against 7.8 mV/us later, about
-2.4 fC of extra charge. Every later unit is released 16 clocks after vmeas was last near 0.4 V,
-while the guard follower's inner node and the isrc cascode node are still recovering; p0 starts
-from a long-settled state, on first entry and after an abort alike. The effect is 0.34 % at
-ff_hot. No fix is in place: a discarded first ramp on each entry or a longer first discharge in
-seq, or a faster-settling guard follower, are the candidates. The rows ``ratio`` and
-``spare_count`` stay open.
+At tt without mismatch the first unit, p0, read 2.77 % against its capacitance ratio while every
+other counted unit stayed within 0.11 %. Its vmeas climbed at 12.3 mV/us in the first 2 us after
+release against 7.8 mV/us later. The gate of the selected unit's guarded plate switch was pulled
+up to the lift level only through a PMOS, nearly off with vmeas at 0 V, and the plate and inner
+node falling from 0.6 V on selection kicked that gate to -0.27 V, from which it took about 2 us
+to recover, well into the ramp. Later units are selected just after the previous trip, with the
+lift level near 0.8 V, so their gate settles inside the discharge. An NMOS pass (0.3/0.13 um,
+gate ISO) now sits beside that PMOS. p0's early slope went to 7.56 mV/us, in line with the other
+units (7.5 to 7.8), with ports and normal mode unchanged. leak (3.61 % at ff_hot), settle
+(17.8 ns at ss_cold) and isrc (0.0044 % at ss_cold) read as before.
 
 Top-plate switch leakage at ff_hot
 ----------------------------------
