@@ -116,7 +116,8 @@ let thr[4] = v(t1p) - v(t1n)
 let thr[5] = v(t2p) - v(t2n)
 let thr[6] = v(t3p) - v(t3n)
 let lad_ua = -i(vrp) * 1e6
-let ideal = 2 * (v(vrefp) - v(vrefn)) / 28
+* the ladder is drawn for 12.5 mv a tap, so thresholds step by 25 mv differentially
+let ideal = 25m
 let k = 0
 while k < 7
   let e = abs(thr[k] - (k - 3) * ideal)
