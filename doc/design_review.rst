@@ -129,8 +129,9 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
      - refcap decouples VDD and the references on chip, damped near sqrt(L/C), and every bench
        feeds its pins through a package model (bond wire and pad) from a bypassed source.
      - The 256-clock modulator run at every corner in ``signoff run``. The stall at VREFP is
-       gone; the runs now stop at a flash latch edge from trapezoidal ringing of stiff nodes
-       (doc/failures.rst), so the run to the 256th clock is *open* except the tt test-mode run.
+       gone. The later stops at a latch edge were a NaN from the MOS model under trapezoidal
+       ringing, and on second-order gear every corner runs to the 256th clock
+       (doc/failures.rst).
    * - R10
      - At the first cut's loaded rate a whole-circuit run is 66 minutes and CI sums to 650 to 760
        CPU-minutes, more than its 120-minute ceiling on 8 cores.
@@ -163,8 +164,8 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
      - major
      - refcap holds VDD with 250 pF of direct gate capacitance and 500 pF behind about 2 ohm.
      - The modulator run prints VDD just before each latch edge and its dip in the 2 ns after
-       (vdd_latch_min_v, vdd_latch_dip_mv) at every corner. Over the clocks that ran, VDD stayed
-       at or above 1.1985 V at tt with dips of 1.5 mV, and 1.3182 V at ff_hot with 2.7 mV.
+       (vdd_latch_min_v, vdd_latch_dip_mv) at every corner. Over the 256 clocks VDD stays at
+       1.1985 V at tt with dips of at most 1.62 mV, and 1.3182 V at ff_hot with 2.44 mV.
    * - R14
      - isrc was a diode-stacked cascode whose output leaves saturation near 0.59 V at ss_cold
        and 1.08 V, 0.19 V above the trip.

@@ -120,6 +120,26 @@ ramp, so trtol stays at 7. The whole-circuit bench now runs on gear. It costs ab
 time points of the trapezoidal rule (214 against 139 a clock at tt) and 1.4 times the CPU: about
 20 CPU seconds a clock with the machine loaded, so a 256-clock run takes about 90 minutes.
 
+Tracking error at ss_cold
+-------------------------
+
+With gear the whole circuit converts through its 256 clocks at every corner, but ss_cold tracks
+at 2.90 % FS against 0.013 to 0.089 % at the other corners, just inside the 3 % limit. Its codes
+alternate by two or three levels from one clock to the next over stretches of the record (for
+example 6 3 6 3 6 2 5 2), which the other corners do not show, so the loop runs close to a limit
+cycle at slow and cold. The cause is not found yet; the comparators' decision time, the phase
+generator's gap and the integrators' settling at ss_cold are the first places to look.
+
+Loop-gain deck without an operating point at ff_hot
+---------------------------------------------------
+
+After the guarded plate switch of dac_unit gained its NMOS gate pass, ota_loop finds no operating
+point at ff_hot (gmin and source stepping fail, and the transient operating point does not finish
+inside the deck's limit), and ``make crossings`` found the same at fast and hot with slow passives.
+The deck passes at tt, ss_cold and ss_hot with its margins unchanged. Not mended yet: the rows
+``dm_stability`` and ``cm_stability`` stand open, and the deck's limit is 3 minutes so that the
+stalled run ends early.
+
 Sequencer image not found by d_cosim
 ------------------------------------
 

@@ -28,39 +28,56 @@ stays on chip and the pins carry only the recharge.
 
 ## Results
 
-All figures are simulations of the schematic on transistors (no layout is drawn yet). The
-whole-circuit, charge-path and block figures come from one whole `signoff run` of the current
-tree, as CI runs it (`.ci/run` on a fresh clone). Where a whole-circuit run stopped short, the
-figure in brackets is the bench's own analysis (`benches/modulator.py`, tally) of the waveforms
-that run saved before it stopped.
+All figures are simulations of the schematic on transistors (no layout is drawn yet). They come
+from one whole `signoff run` of commit d39a6e5, as CI runs it (`.ci/run` on a fresh clone), except
+where a row names another command.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| track: tracking error, % FS rms | at most 3 | stopped at clock 117 (0.092 over clocks 0 to 100) | stopped at clock 39 | stopped at clock 28 | stopped at clock 157 (0.075 over clocks 0 to 140) |
-| main_tt: the same with TEST_EN raised at clock 64 | at most 3 | no value, voided with the plain run (0.080: this run itself completed 256 clocks) | | | |
-| power, mW | at most 4.8 | no value (2.98 over clocks 50 to 100; 2.98 over clocks 128 to 256 of the test-mode run) | | | (4.03 over clocks 70 to 140) |
-| VDD at the latch edges after clock 40: lowest, and largest dip in the 2 ns after | printed | (1.1985 V, 1.5 mV) | | | (1.3182 V, 2.7 mV) |
-| psrr: worst of 10 mismatch samples, dB | at least 40 (stretch 50) | 61.1 | 60.5 | 59.0 | 61.2 |
+| track: tracking error, % FS rms | at most 3 | 0.080 | 2.903 | 0.089 | 0.013 |
+| main_tt: the same with TEST_EN raised at clock 64 | at most 3 | 0.080 (P0 swapped for the spare from clock 67) | | | |
+| power, mW | at most 4.8 | 2.98 | (2.28) | (2.40) | (4.03) |
+| VDD at the latch edges after clock 40: lowest, and largest dip in the 2 ns after | printed | 1.1985 V, 1.62 mV | 1.0788 V, 1.17 mV | 1.0787 V, 1.21 mV | 1.3182 V, 2.44 mV |
+| psrr: worst of 10 mismatch samples, dB | at least 40 (stretch 50) | 60.0 | 60.0 | 56.5 | 59.6 |
 | settle, ns | at most 20 | 13.1 | 17.8 | 16.4 | 11.8 |
-| dm_stability, int1 / int2, deg | at least 45 | 70.5 / 101.1 | 72.9 / 100.6 | 72.9 / 99.6 | 66.3 / 102.8 |
-| cm_stability, OTA1 / OTA2, deg | at least 45 | 64.3 / 68.5 | 67.3 / 69.7 | 63.5 / 67.4 | 59.4 / 64.3 |
+| dm_stability, int1 / int2, deg | at least 45 | 70.5 / 101.1 | 72.9 / 100.6 | 72.9 / 99.6 | no operating point |
+| cm_stability, OTA1 / OTA2, deg | at least 45 | 64.3 / 68.5 | 67.3 / 69.7 | 63.5 / 67.4 | no operating point |
 | startup: clocks to 5 % of VBOOST | at most 100 | 14 | 21 | 19 | 12 |
 | leak (project row), % of 2 nA | at most 5 | | | | 3.61 |
 | isrc (project row): current change from 0 to 0.45 V, % | at most 1 | | 0.0044 | | |
-| ratio, %: worst counted unit, per sample | at most 0.4 | 2.40 (sample 3), no figure (1, 2) | no figure | no figure | 0.80, 1.21, 1.66 |
-| spare_count, P / N | 800 to 1300 | 1018 / 1020 (sample 3) | no figure | no figure | 916 / 916, 926 / 911, 920 / 919 |
+| ratio, %: worst counted unit, samples 1, 2, 3 | at most 0.4 | no figure, 0.239, 0.059 | no figure | no figure | 0.099, 0.138, 0.363 |
+| spare_count, P / N, samples 1, 2, 3 | 800 to 1300 | no figure, 1000 / 1003, 1037 / 1036 | no figure | no figure | 934 / 934, 903 / 904, 946 / 943 |
 | agree, sndr, sfdr | | model not built | | | |
 
-The whole-circuit run tracks the input closely while it runs, but its plain run stops with
-`timestep too small` within a nanosecond after a falling clock edge at every corner
-(doc/failures.rst records the cause and the three attempts). At tt the run with TEST_EN raised
-completed its 256 clocks, swapped P0 for the spare from clock 67 and kept converting, but the
-bench exits with the failure of the plain run beside it, which voids both figures.
+Power in brackets is printed at corners where the specification gives no power row.
 
-The charge-path bench gave a figure in 4 of its 12 runs. The others stopped on a time-step
-failure, on a trip that landed at the edge of its clock window, or in the comparator probe. Where it ran, the first unit after entering test mode read 2.40 % off
-its capacitance ratio at tt sample 3 (p5 2.07 %, n2 1.00 %), and units at ff_hot with mismatch
-read up to 1.66 % off.
+The whole circuit now converts through all 256 clocks at every corner, on second-order gear
+integration. The earlier stops were a NaN from the PSP model of a level shifter's hv device,
+reached by a Newton iterate under the trapezoidal rule's ringing, from which ngspice does not
+recover (doc/failures.rst). At ss_cold the tracking error is 2.90 %, 30 times that of the other
+corners and just inside its limit. Its codes alternate by two or three levels from clock to clock
+over stretches of the record, a pattern the other corners do not show, so the loop is close to a
+limit cycle there. The cause is not found yet.
+
+ota_loop finds no operating point at ff_hot since the guarded plate switch of dac_unit gained its
+NMOS gate pass, and the deck reaches its time limit. The stability rows stay open for that corner.
+
+The charge-path bench met the ratio and spare rows in every run that gave a figure: tt samples 2
+and 3 and all three ff_hot samples. At ss_cold and ss_hot no run gave a figure. Five trips fell
+outside their clock windows, one comparator probe did not hold its trip and one count deck stopped
+through every retry. tt sample 1 gave no figure.
+
+The test-switch deck (`signoff sim signoff/rocca_tally.toml switch_vth --corner ss_cold`) shifts
+the switch threshold by -3, 0 and +3 sigma (12.8 mV for its 0.3/1 um) and reads the plate 0.034,
+0.035 and 0.036 mV behind vmeas at the trip, against about 0.5 mV a count.
+
+`make crossings` runs every block deck at three crossings of the ranges outside the sign-off
+corners and writes build/crossings.txt. At fast and hot with the low supply (ff, 1.08 V, 85 C)
+every block row is met (psrr 117.8 dB, settle 12.9 ns, phase margins 68.8 and 63.1 deg, start-up
+14 clocks, leak 3.52 %, isrc 0.071 %). At slow and cold with fast passives psrr reads 110.5 dB,
+settle 14.4 ns and the phase margins 68.7 and 57.1 deg. At fast and hot with slow passives psrr
+reads 105.9 dB and settle 13.1 ns, ota_loop finds no operating point, and the other decks had not
+finished when this was written.
 
 clkgen keeps a 1.10 ns non-overlap gap and a 0.70 ns P1E lead at ff_hot, its smallest, and 2.02
 ns and 1.42 ns at ss_cold (`signoff sim clkgen`). The flash comparator's offset is 2.8 mV rms
@@ -74,13 +91,12 @@ SIGNOFF OPEN, not SIGNOFF PASS.
 
 | bench | budget | measured |
 |---|---|---|
-| modulator, 256 clocks | 40 CPU-min a run under CI load (9.4 s a clock) | 15.1 CPU-s a clock alone at tt over a 100-clock run (126 accepted time points and 660 Newton iterations a clock); in the whole sign-off run the tt test-mode run, the one that completed, took about 4,000 CPU-s (15.6 s a clock, 147 time points a clock and 4.6 iterations a point). The bench prints cpu_s, time points a clock and iterations a point. |
-| meas | 10 CPU-min a run | 856 to 861 s for a run that completes, 2043 s where a deck was rerun after a time-step failure |
-| whole `.ci/run` on 8 cores | 60 min | 4606 s (77 min), the whole-circuit runs at tt setting the length |
+| modulator, 256 clocks | 40 CPU-min a run under CI load (9.4 s a clock) | 5,387 to 5,595 CPU-s a run in the sign-off run (21.0 to 21.9 s a clock, 229 to 242 time points a clock and 3.9 to 4.2 Newton iterations a point, on gear) |
+| meas | 10 CPU-min a run | 1,147 to 2,212 s for a run that gave its figures |
+| whole `.ci/run` on 8 cores | 60 min | 6,922 s (115 min), the whole-circuit runs setting the length, with other runs on the machine beside it |
 
-The budget of the whole-circuit run is not met. The phase generator now has 66 transistors
-instead of 132, but the guarded plate-side switches added 64 and the solver cost a clock stayed
-near the first cut's 660 iterations.
+The budgets are not met. Gear takes about 1.5 times the time points of the trapezoidal rule, and
+the circuit's cost a clock has not come down.
 
 ## Commands
 
@@ -88,10 +104,10 @@ near the first cut's 660 iterations.
 |---|---|
 | `make` | netlists the xschem cells, compiles the sequencer and runs the whole circuit at typical |
 | `make check` | runs the pytest suite and `signoff run` on every configuration in `signoff/` |
+| `make crossings` | runs every block deck at three crossings of the ranges outside the sign-off corners and writes `build/crossings.txt` |
 | `make meas-sweep` | counts all 16 units at every corner and mismatch sample, and one unit with the clock running through its whole ramp against its gated count; results in `build/meas_sweep.txt` |
 
-`make` currently ends with the whole-circuit run stopping on a time-step failure, which is
-listed open. Both need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with the XSPICE code models and
+Both need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with the XSPICE code models and
 d_cosim, xschem, Icarus Verilog and the `signoff` command. `signoff` is the project's sign-off
 tool: it runs the benches at the corners of `signoff/rocca_tally.limits.toml` and judges every
 row. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
