@@ -137,7 +137,7 @@ After the guarded plate switch of dac_unit gained its NMOS gate pass, ota_loop f
 point at ff_hot (gmin and source stepping fail, and the transient operating point does not finish
 inside the deck's limit), and ``make crossings`` found the same at fast and hot with slow passives.
 The deck passes at tt, ss_cold and ss_hot with its margins unchanged. Not mended yet: the rows
-``dm_stability`` and ``cm_stability`` stand open, and the deck's limit is 3 minutes so that the
+``dm_stability`` and ``cm_stability`` stand open, and the deck's limit is 5 minutes so that the
 stalled run ends early.
 
 Sequencer image not found by d_cosim
