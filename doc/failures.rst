@@ -136,9 +136,12 @@ Loop-gain deck without an operating point at ff_hot
 After the guarded plate switch of dac_unit gained its NMOS gate pass, ota_loop finds no operating
 point at ff_hot (gmin and source stepping fail, and the transient operating point does not finish
 inside the deck's limit), and ``make crossings`` found the same at fast and hot with slow passives.
-The deck passes at tt, ss_cold and ss_hot with its margins unchanged. Not mended yet: the rows
-``dm_stability`` and ``cm_stability`` stand open, and the deck's limit is 5 minutes so that the
-stalled run ends early.
+The deck passes at tt, ss_cold and ss_hot with its margins unchanged. The same ff_hot deck with
+only that pass device removed from its netlist copy finds its operating point by dynamic gmin
+stepping and reads 66.3 / 102.8 deg differential and 59.4 / 64.3 deg common mode, the margins of
+the previous sign-off run, so the pass device is what the operating point trips on. Not mended yet:
+the rows ``dm_stability`` and ``cm_stability`` stand open, and the deck's limit is 5 minutes so
+that the stalled run ends early.
 
 Sequencer image not found by d_cosim
 ------------------------------------
