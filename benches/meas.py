@@ -552,11 +552,12 @@ def stepped_hold(folder):
 
 
 def run_deck(deck):
-    """One ngspice run, retried on a stalled time step, never with looser tolerances.
+    """One ngspice run, retried once with first-order gear on a stalled time step.
 
-    The first retry is first-order gear, the second trapezoidal integration at the same
-    tolerances. The time step has stalled in the guard line's recovery after a select
-    and at latch decisions taken with meas_cmp's preamp balanced.
+    The stalls are a NaN from the MOS model reached by a Newton iterate, in the guard
+    line's recovery after a select and at latch decisions taken with meas_cmp's preamp
+    balanced. The trapezoidal rule's ringing makes such iterates likelier, so it is no
+    retry.
     """
     try:
         run_ngspice(deck)
@@ -569,8 +570,7 @@ def run_deck(deck):
     found = re.search(r"^\.options method=gear reltol=([0-9.eE+-]+)$", text, re.M)
     if not found:
         raise BenchError(f"{deck.name} has no options line to retry with") from failure
-    retries = (("euler", f"{found.group(0)} maxord=1"),
-               ("trap", found.group(0).replace("method=gear", "method=trap")))
+    retries = (("euler", f"{found.group(0)} maxord=1"),)
     for name, options in retries:
         retry = deck.with_name(f"{deck.stem}_{name}.sp")
         retry.write_text(text.replace(found.group(0), options, 1))

@@ -240,7 +240,9 @@ Some probe and count decks stopped with ``timestep too small`` naming the board 
 package model, for example at a meas_cmp decision taken with its preamp outputs balanced at
 201.177 us at ff_hot. The board node is the first node that ngspice tests, so the name points
 to a NaN in the solution, the same stop as in the whole-circuit run. The bench reruns such a
-deck with first-order gear and then with the trapezoidal rule, and prints which retry ran.
+deck once with first-order gear and prints the retry. A trapezoidal retry was dropped, because
+that rule's ringing is what feeds the NaN; in the sign-off run of commit d39a6e5 it rescued only
+the held pass of ss_cold sample 2, whose count then missed its windows.
 
 First unit after entering test mode
 -----------------------------------
