@@ -72,12 +72,13 @@ the switch threshold by -3, 0 and +3 sigma (12.8 mV for its 0.3/1 um) and reads 
 0.035 and 0.036 mV behind vmeas at the trip, against about 0.5 mV a count.
 
 `make crossings` runs every block deck at three crossings of the ranges outside the sign-off
-corners and writes build/crossings.txt. At fast and hot with the low supply (ff, 1.08 V, 85 C)
-every block row is met (psrr 117.8 dB, settle 12.9 ns, phase margins 68.8 and 63.1 deg, start-up
-14 clocks, leak 3.52 %, isrc 0.071 %). At slow and cold with fast passives psrr reads 110.5 dB,
-settle 14.4 ns and the phase margins 68.7 and 57.1 deg. At fast and hot with slow passives psrr
-reads 105.9 dB and settle 13.1 ns, ota_loop finds no operating point, and the other decks had not
-finished when this was written.
+corners and writes build/crossings.txt; no whole run of it has finished yet. The figures below are
+schematic simulations from `signoff sim signoff/crossings.toml` with the same decks, one crossing
+at a time. At fast and hot with the low supply (ff, 1.08 V, 85 C) every block row is met (psrr
+117.8 dB, settle 12.9 ns, phase margins 68.8 and 63.1 deg, start-up 14 clocks, leak 3.52 %, isrc
+0.071 %). At slow and cold with fast passives psrr reads 110.5 dB, settle 14.4 ns and the phase
+margins 68.7 and 57.1 deg. At fast and hot with slow passives psrr reads 105.9 dB and settle 13.1
+ns, ota_loop finds no operating point, and the other decks have not run.
 
 clkgen keeps a 1.10 ns non-overlap gap and a 0.70 ns P1E lead at ff_hot, its smallest, and 2.02
 ns and 1.42 ns at ss_cold (`signoff sim clkgen`). The flash comparator's offset is 2.8 mV rms
