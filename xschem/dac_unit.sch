@@ -24,12 +24,12 @@ C {devices/ipin.sym} -900 80 0 0 {name=p17 lab=P2B}
 C {devices/iopin.sym} -900 110 0 0 {name=p18 lab=GUARD}
 C {devices/ipin.sym} -900 140 0 0 {name=p19 lab=LIFT}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=lM1d lab=INR}
 C {devices/lab_pin.sym} -20 0 0 0 {name=lM1g lab=vcm_onb}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=lM1s lab=VCM}
 C {devices/lab_pin.sym} 20 0 0 1 {name=lM1b lab=VDD}
-T {inner node to vcm: 23 ns tracking} -40 60 0 0 0.2 0.2 {}
+T {inner node to vcm: as the guard, so the plate settles after a falling input step at ss_cold} -40 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 30 0 1 {name=lM2d lab=INR}
 C {devices/lab_pin.sym} 180 0 0 0 {name=lM2g lab=sum_onb}
