@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl main check test signoff clean meas-sweep crossings
+.PHONY: all netlists rtl main check test signoff clean meas-sweep crossings layout layout-plot
 .DELETE_ON_ERROR:
 
 all: netlists rtl main
@@ -19,6 +19,23 @@ build/spice/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >$(@D)/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; exit 1; }
+
+# Magic exits 0 after an error in its script, so a missing GDS is the failure
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout: build/layout/dac_array.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/$*.log 2>&1
+	@test -s $@ || { echo "no GDS from $<, see $(@D)/$*.log"; exit 1; }
+
+layout-plot: doc/dac_array_layout.png
+
+doc/dac_array_layout.png: build/layout/dac_array.gds layout/plot_layout.py
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@
 
 rtl: build/rtl/seq.vvp
 
@@ -35,7 +52,7 @@ test:
 # the crossings run outside the sign-off corners and are no part of make signoff
 CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists rtl
+signoff: netlists rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: netlists rtl test signoff
