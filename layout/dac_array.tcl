@@ -126,7 +126,7 @@ for {set column 0} {$column < 6} {incr column} {
         set x [line_x $column $index]
         set top $bar_high
         if {$active && $index % 2 == 1 && $index >= 1 && $index <= 7} {
-            set top [expr {$bar_low - 0.3}]
+            set top [expr {4 * $pitch_y + 0.3}]
         }
         set bottom $line_end
         if {$active && $index == 0} {
