@@ -6,6 +6,7 @@ import re
 import resource
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -16,36 +17,48 @@ from benchlib import ROOT, BenchError, environment, fail, run_ngspice, write_spi
 from tally.chargenoise import count_noise_rms, integrated_rms, ramp_charge_rms, sweeps_needed
 from tally.counts import count_in_window, edge_levels
 from tally.nodecap import stepped_charge
-from tally.schedule import clocks_run, gated_clock, trip_edge
+from tally.schedule import aimed_window, clocks_run, gated_clock, trip_edge
 from tally.trip import counted_units, crossing, held_errors, probe_level, ramp_from_record
 
 PERIOD = 50e-9
 CLK_DELAY = 1e-9
 EDGE = 150e-12
 SELECT_DELAY = 0.3e-9
-NORMAL_CLOCKS = 16
+NORMAL_CLOCKS = 4
 DISCHARGE_CLOCKS = 16
 ABORT_AFTER = 300
 ABORT_CLOCKS = 2
-RELEASE_CLOCKS = 1
-HELD_SPACING = 1500
-# A trip window opens LEAD_CLOCKS before the trip predicted from the held pass and
-# needs FRESH_CLOCKS fresh decisions of 0 before the trip. With the clock running,
-# meas_cmp trips some clocks after the held ramp crosses the probe's level (8 to 9
-# clocks at tt, up to 15 at ff_hot), and in the first clocks after a window opens it
-# can trip early: at tt sample 2 unit p0 read 1 at edge 1358 with windows opening at
-# 1355 and 1357, and still 0 at edge 1368 with the window opening at 1358. A unit whose
-# trip falls outside its window is aimed again by the offset of the other units, and
-# the count run is repeated once.
-LEAD_CLOCKS = 16
-AFTER_TRIP = 20
+# The held pass moves on from each unit HELD_AFTER clocks after the ramp time that the
+# stepped hold predicts, close to where the count pass moves on. The level vmeas
+# reached before a discharge shifts the start of the next ramp: after 1500-clock
+# ramps the next unit started 1.4 mV below one that followed the abort.
+HELD_AFTER = 30
+# The clock runs for the last RELEASE_CLOCKS periods of every discharge, so meas_cmp
+# flips back to 0 while the discharge switch still holds vmeas. A first release clock
+# after the switch had opened kicked about 1.4 mV onto the floating node at the slow
+# corners, four clocks early against the held pass.
+RELEASE_CLOCKS = 2
+# meas_cmp trips on the real node several millivolts away from the replica probe's
+# level (-2 mV at ss_hot, +4 to +9 mV at tt and ff_hot), and in the first clocks after
+# a window opens it can trip early. A calibration pass therefore counts the first unit
+# in a wide window, and its trip edge against the held-pass prediction aims
+# the count windows, which open FRESH_CLOCKS + AIM_EARLY clocks ahead of the aimed
+# trip. A trip must follow FRESH_CLOCKS fresh decisions of 0.
 FRESH_CLOCKS = 12
+CAL_EARLY = 10
+CAL_LATE = 32
+AIM_EARLY = 4
+AIM_LATE = 5
 RAMP_TMAX = 2e-6
 LAG_BEFORE = 5e-9
 SWING = 0.4
 RATIO_LIMIT_PCT = 0.4
 NOISE_BAND = (100.0, 1e10)
-OPTIONS = ".options method=gear reltol=1e-3"
+# With the pump unclocked the charge path has no well-defined operating point at
+# ss_cold: ngspice fell back to a transient op, which left isrc's mirror tens of
+# microseconds from settled and ran the first unit 30 % fast. A 1 TOhm shunt on every
+# node (0.4 pA at vmeas, the same for every unit) lets gmin stepping converge.
+OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12"
 
 # replica node of the comparator probe: about one unit's plate behind a test switch
 PROBE_PLATE = 230e-15
@@ -64,6 +77,8 @@ CAP_SETTLE = 2e-6
 CAP_RAMP = 2e-6
 CAP_RAMP_POINTS = 24
 CAP_HOLD = 1.5e-6
+CAP_FALL = 0.5e-6
+CAP_FALL_POINTS = 6
 CAP_AVERAGE = 0.5e-6
 CAP_TMAX = 100e-9
 CAP_LEVELS = (SWING,)
@@ -159,23 +174,30 @@ def release_time(edge):
     return CLK_DELAY + SELECT_DELAY + edge * PERIOD
 
 
-def build_schedule(ramps=None, counted=(), free=None):
+def build_schedule(ramps=None, counted=(), free=None, shift=0, early=AIM_EARLY, late=AIM_LATE, spacing=None,
+                   known=None):
     """The test sequence from normal mode through an abort to all sixteen units.
 
-    Without `ramps` every unit is selected in turn, spaced far apart for the held pass.
-    With each unit's ramp time to the comparator's trip level only the counted units
-    are selected, in the sequencer's order. Each gets one clock at its release and a
-    clock window around its predicted trip, and the next unit is selected as the window
-    closes. The `free` unit has the clock running from its release to the end of its
-    window, and the sequence stops after it.
+    Without `ramps` every unit is selected in turn for the held pass, and the next one
+    follows `spacing[unit]` clocks after its release.
+    With each unit's held ramp time to the probe's level only the counted units are
+    selected, in the sequencer's order. Each trip is aimed `shift` clocks from the one
+    the ramp predicts, and its window runs from FRESH_CLOCKS + `early` clocks before the
+    aimed trip to `late` clocks after it. The clock also runs for the last clocks of
+    every discharge, and the next unit is selected as the window closes. A unit in
+    `known` was counted in an earlier pass that is the same up to its window: it gets
+    no window here, and the next unit follows `late` clocks after that trip edge. The
+    `free` unit has the clock running from its release to the end of its window, and
+    the sequence stops after it.
     """
+    known = known or {}
     plan = Schedule()
     edge = NORMAL_CLOCKS
     plan.windows.append((0, edge))
     plan.select(edge, UNITS[0])
     release = edge + DISCHARGE_CLOCKS
     plan.release(release)
-    plan.windows.append((release, release + RELEASE_CLOCKS))
+    plan.windows.append((release - RELEASE_CLOCKS, release))
     edge = release + ABORT_AFTER
     plan.select(edge)
     plan.windows.append((edge, edge + ABORT_CLOCKS))
@@ -188,17 +210,18 @@ def build_schedule(ramps=None, counted=(), free=None):
         plan.release(release)
         if ramps is None:
             plan.releases.append((unit, release, None, None))
-            edge = release + HELD_SPACING
+            edge = release + spacing[unit]
             continue
-        trip = trip_edge(release_time(release) + ramps[unit], PERIOD, CLK_DELAY)
-        first, last = trip - LEAD_CLOCKS, trip + AFTER_TRIP
-        if first <= release + RELEASE_CLOCKS:
-            raise BenchError(f"unit {unit} predicted to trip {trip - release} edges after its release")
-        if unit == free:
-            plan.windows.append((release, last))
-        else:
-            plan.windows.append((release, release + RELEASE_CLOCKS))
-            plan.windows.append((first, last))
+        plan.windows.append((release - RELEASE_CLOCKS, release))
+        if unit in known and unit != free:
+            edge = known[unit] + late
+            continue
+        predicted = trip_edge(release_time(release) + ramps[unit], PERIOD, CLK_DELAY)
+        try:
+            first, last, trip = aimed_window(release, predicted, shift, FRESH_CLOCKS, early, late)
+        except ValueError as error:
+            raise BenchError(f"unit {unit}: {error}") from error
+        plan.windows.append((release, last) if unit == free else (first, last))
         plan.releases.append((unit, release, (first, last), trip))
         edge = last
         if unit == free:
@@ -395,7 +418,7 @@ def build_held_deck(env, plan, tstop, netlist_text):
 def cap_states():
     """Select states of the stepped hold, and the step edges of each, as stepped_charge takes them."""
     states = [None] + UNITS
-    slot = CAP_SETTLE + len(CAP_LEVELS) * (CAP_RAMP + CAP_HOLD) + CAP_RAMP
+    slot = CAP_SETTLE + len(CAP_LEVELS) * (CAP_RAMP + CAP_HOLD) + CAP_FALL
     edges = []
     for k in range(len(states)):
         t = k * slot + CAP_SETTLE
@@ -406,10 +429,10 @@ def cap_states():
     return states, slot, edges
 
 
-def smooth_ramp(start, low, high):
-    """PWL points of a raised-cosine move from `low` to `high` over CAP_RAMP from `start`."""
-    phase = np.linspace(0.0, np.pi, CAP_RAMP_POINTS + 1)
-    return [(start + CAP_RAMP * p / np.pi, low + (high - low) * (1 - np.cos(p)) / 2) for p in phase]
+def smooth_ramp(start, low, high, duration=CAP_RAMP, steps=CAP_RAMP_POINTS):
+    """PWL points of a raised-cosine move from `low` to `high` over `duration` from `start`."""
+    phase = np.linspace(0.0, np.pi, steps + 1)
+    return [(start + duration * p / np.pi, low + (high - low) * (1 - np.cos(p)) / 2) for p in phase]
 
 
 def build_cap_deck(env, netlist_text):
@@ -431,7 +454,8 @@ def build_cap_deck(env, netlist_text):
         for k, target in enumerate(CAP_LEVELS):
             hold += smooth_ramp(marks[2 * k], level, target)
             level = target
-        hold += smooth_ramp(marks[-1], level, 0.0)
+        # the fall back to 0 V is not measured, so it is short
+        hold += smooth_ramp(marks[-1], level, 0.0, CAP_FALL, CAP_FALL_POINTS)
     lines = [deck_head(env, netlist_text, "stepped hold", "vclk clk_s 0 dc 0")]
     charge_path(env, selects, (pwl_text(hold), "1"), lines)
     lines.append(f"vbhold bhold_s 0 dc {2 * vdd:.4g}")
@@ -450,6 +474,10 @@ def build_count_deck(env, plan, tstop, netlist_text, record):
     clock = "vclk clk_s 0 " + pwl_text(gated_clock(plan.windows, PERIOD, CLK_DELAY, EDGE, vdd))
     lines = [deck_head(env, netlist_text, "gated count", clock)]
     charge_path(env, plan_selects(plan, vdd), ("", "1e15"), lines)
+    # On chip the pump runs every clock; here it is clocked only in the windows, so a
+    # bench source holds its reservoir at the pumped level, as in the held pass.
+    lines.append(f"vbhold bhold_s 0 dc {2 * vdd:.4g}")
+    lines.append("rbhold bhold_s vboost 1k")
     control = ["set num_threads=1", "save v(cmp_out) v(vmeas) v(lag) v(vboost)",
                f"tran {PERIOD:.3e} {tstop:.6e} 0 {RAMP_TMAX:.3e}",
                f"meas tran vboost_mean avg v(vboost) from={tstop - 20 * PERIOD:.6e} to={tstop:.6e}",
@@ -533,6 +561,17 @@ def header_temperature(path):
     return float(match.group(1))
 
 
+def held_spacing(node, currents, level):
+    """Clocks from each release to the next select in the held pass, from the stepped hold."""
+    spacing = {}
+    for unit in UNITS:
+        if not currents[unit] > 0:
+            raise BenchError(f"no charge current into the node with {unit} selected")
+        ramp = node[unit] * level / currents[unit]
+        spacing[unit] = int(np.ceil(ramp / PERIOD)) + HELD_AFTER
+    return spacing
+
+
 def stepped_hold(folder):
     """Node capacitance of each unit and the node current at 0.4 V in every select state."""
     times, current = read_columns(folder / "cap.txt", 1)
@@ -552,12 +591,12 @@ def stepped_hold(folder):
 
 
 def run_deck(deck):
-    """One ngspice run, retried once with first-order gear on a stalled time step.
+    """One ngspice run, retried on a stalled time step with first-order gear, then reltol 1e-4.
 
     The stalls are a NaN from the MOS model reached by a Newton iterate, in the guard
     line's recovery after a select and at latch decisions taken with meas_cmp's preamp
-    balanced. The trapezoidal rule's ringing makes such iterates likelier, so it is no
-    retry.
+    balanced. They move with the time-step history. The trapezoidal rule's ringing
+    makes such iterates likelier, so it is no retry.
     """
     try:
         run_ngspice(deck)
@@ -567,10 +606,11 @@ def run_deck(deck):
             raise
         failure = error
     text = deck.read_text()
-    found = re.search(r"^\.options method=gear reltol=([0-9.eE+-]+)$", text, re.M)
+    found = re.search(r"^\.options method=gear .*$", text, re.M)
     if not found:
         raise BenchError(f"{deck.name} has no options line to retry with") from failure
-    retries = (("euler", f"{found.group(0)} maxord=1"),)
+    tight = re.sub(r"reltol=[0-9.eE+-]+", "reltol=1e-4", found.group(0))
+    retries = (("euler", f"{found.group(0)} maxord=1"), ("tight", tight))
     for name, options in retries:
         retry = deck.with_name(f"{deck.stem}_{name}.sp")
         retry.write_text(text.replace(found.group(0), options, 1))
@@ -618,16 +658,16 @@ def charge_noise(folder, ramp, capacitance, temperature):
     return counts, charge, threshold
 
 
-def count_pass(env, folder, netlist_text, ramps, level, counted, free, name):
-    """Counts of the `counted` units from a gated run, with the trip edges and the record.
+def count_pass(env, folder, netlist_text, ramps, level, counted, free, name, shift, early, late, known=None):
+    """Counts of the `counted` units from a gated run aimed `shift` clocks off the held pass.
 
-    Each counted unit's trip is also compared with the edge that would read the first
-    decision after the run's own ramp crosses `level`, in `offsets`. A unit whose trip is
-    not read inside its window has no count, and is listed in `missed` with that
-    crossing as a ramp time.
+    For every unit that trips inside its window, `shifts` holds its trip edge against the
+    held-pass prediction and `offsets` against the edge that reads the first decision
+    after the run's own ramp crosses `level`. A unit whose trip is not read inside its
+    window has no count and is listed in `missed`.
     """
     vdd = env["SIGNOFF_VDD"]
-    plan, last_edge = build_schedule(ramps, counted, free)
+    plan, last_edge = build_schedule(ramps, counted, free, shift, early, late, known=known)
     deck = folder / f"{name}.sp"
     deck.write_text(build_count_deck(env, plan, last_edge * PERIOD, netlist_text, f"{name}.txt"))
     run_deck(deck)
@@ -635,50 +675,76 @@ def count_pass(env, folder, netlist_text, ramps, level, counted, free, name):
 
     samples = edge_samples(times, out, np.arange(last_edge + 1))
     levels = np.zeros(samples.size, dtype=int)
-    counts, trips, missed, offsets, miss = {}, {}, {}, {}, 0
-    for unit, release, (first, last), predicted in plan.releases:
+    result = SimpleNamespace(counts={}, trips={}, missed=[], shifts={}, offsets={},
+                             plan=plan, last_edge=last_edge, times=times, lag=lag)
+    for unit, release, (first, last), aimed in plan.releases:
         if unit not in counted:
             continue
         start = release + 1 if unit == free else first + 1
-        try:
-            own = ramp_from_record(times, vmeas, level, release_time(release) + EDGE, release_time(first)) + EDGE
-        except ValueError as error:
-            raise BenchError(f"unit {unit} in the {name} pass: {error}") from error
         try:
             levels[start:last + 1] = edge_levels(samples[start:last + 1], vdd)
             if unit == free:
                 ones = np.flatnonzero(levels[start:last + 1] == 1)
                 if not ones.size:
                     raise ValueError(f"no trip between release {release} and edge {last}")
-                counts[unit] = int(ones[0])
+                count = int(ones[0])
             else:
-                counts[unit] = count_in_window(levels, release, first, last, FRESH_CLOCKS)
+                count = count_in_window(levels, release, first, last, FRESH_CLOCKS)
         except ValueError as error:
-            missed[unit] = own
+            result.missed.append(unit)
             print(f"note: unit {unit} in the {name} pass: {error}")
             continue
-        trips[unit] = release + 1 + counts[unit]
-        offsets[unit] = trips[unit] - trip_edge(release_time(release) + own, PERIOD, CLK_DELAY)
-        miss = max(miss, abs(trips[unit] - predicted))
-    return counts, trips, missed, offsets, miss, plan, last_edge, times, lag
+        try:
+            own = ramp_from_record(times, vmeas, level, release_time(release) + EDGE, release_time(first)) + EDGE
+        except ValueError as error:
+            raise BenchError(f"unit {unit} in the {name} pass: {error}") from error
+        trip = release + 1 + count
+        result.counts[unit] = count
+        result.trips[unit] = trip
+        result.shifts[unit] = trip - (aimed - shift)
+        result.offsets[unit] = trip - trip_edge(release_time(release) + own, PERIOD, CLK_DELAY)
+    return result
 
 
-def aimed_count(env, folder, netlist_text, ramps, level, counted, free, name):
-    """A count pass, repeated once with the windows aimed again where a trip fell outside."""
-    result = count_pass(env, folder, netlist_text, ramps, level, counted, free, name)
-    missed, offsets = result[2], result[3]
-    if not missed:
+def calibrate(env, folder, netlist_text, ramps, level):
+    """The first unit counted in a wide window, and its trip edge against the held pass.
+
+    The first unit follows the abort in the held, calibration and count passes alike,
+    so its in-situ trip aims the count windows of every unit. The count pass is the
+    same as this one up to the window, so this count stands for the first unit.
+    """
+    unit = UNITS[0]
+    result = count_pass(env, folder, netlist_text, ramps, level, [unit], None, "cal", 0, CAL_EARLY, CAL_LATE)
+    if unit not in result.shifts:
+        raise BenchError(f"calibration: unit {unit} did not trip inside its window of "
+                         f"{FRESH_CLOCKS + CAL_EARLY} clocks ahead of and {CAL_LATE} after its held-pass prediction")
+    return result
+
+
+def aimed_count(env, folder, netlist_text, ramps, level, counted, free, name, cal):
+    """A count pass aimed by the calibration, repeated once with the windows aimed again
+    where a trip fell outside. The calibration's own counts join the result."""
+    shift = next(iter(cal.shifts.values()))
+    known = {} if free else dict(cal.trips)
+
+    def one(pass_name, aim):
+        result = count_pass(env, folder, netlist_text, ramps, level, counted, free, pass_name, aim,
+                            AIM_EARLY, AIM_LATE, known)
+        for unit in known:
+            if unit in counted:
+                for table in ("counts", "trips", "shifts", "offsets"):
+                    getattr(result, table)[unit] = getattr(cal, table)[unit]
         return result
-    if not offsets:
-        raise BenchError(f"no unit tripped inside its window in the {name} pass: {sorted(missed)}")
-    shift = int(np.median(list(offsets.values())))
-    aimed = dict(ramps)
-    aimed.update({unit: ramp + shift * PERIOD for unit, ramp in missed.items()})
-    result = count_pass(env, folder, netlist_text, aimed, level, counted, free, f"{name}_aimed")
-    if result[2]:
-        raise BenchError(f"trips outside their windows after aiming again: {sorted(result[2])}")
-    print(f"aimed_again_{name} = {len(missed)}")
-    print(f"aim_shift_{name}_clocks = {shift}")
+
+    result = one(name, shift)
+    if not result.missed:
+        return result
+    again = int(round(float(np.median(list(result.shifts.values())))))
+    print(f"aimed_again_{name} = {len(result.missed)}")
+    print(f"aim_shift_{name}_clocks = {again}")
+    result = one(f"{name}_aimed", again)
+    if result.missed:
+        raise BenchError(f"trips outside their windows after aiming again: {sorted(result.missed)}")
     return result
 
 
@@ -702,13 +768,15 @@ def main():
     level = probe_trip_level(env, folder, netlist_text, params["iref"])
     print(f"cmp_trip_offset_mv = {1e3 * (level - vref):.3f}")
 
-    # held ramps and the stepped hold
-    plan, last_edge = build_schedule()
-    held_deck, cap_deck = folder / "held.sp", folder / "cap.sp"
-    held_deck.write_text(build_held_deck(env, plan, last_edge * PERIOD, netlist_text))
+    # stepped hold, then the held ramps spaced by what it predicts
+    cap_deck, held_deck = folder / "cap.sp", folder / "held.sp"
     cap_deck.write_text(build_cap_deck(env, netlist_text))
-    run_deck(held_deck)
     run_deck(cap_deck)
+    node, currents = stepped_hold(folder)
+    spacing = held_spacing(node, currents, level)
+    plan, last_edge = build_schedule(spacing=spacing)
+    held_deck.write_text(build_held_deck(env, plan, last_edge * PERIOD, netlist_text))
+    run_deck(held_deck)
     times, vmeas = read_columns(folder / "held.txt", 1)
     ramps = {}
     for unit, release, _, _ in plan.releases:
@@ -716,17 +784,20 @@ def main():
             ramps[unit] = crossing(times, vmeas, level, release_time(release) + EDGE) - release_time(release)
         except ValueError as error:
             raise BenchError(f"unit {unit} in the held pass: {error}") from error
-        if not 0 < ramps[unit] < (HELD_SPACING - 1) * PERIOD:
+        if not 0 < ramps[unit] < (spacing[unit] - 1) * PERIOD:
             raise BenchError(f"unit {unit} reached the trip level only after {ramps[unit]:.3e} s")
-    node, currents = stepped_hold(folder)
     held = held_errors(ramps, node, SPARE)
 
-    # gated count
+    # in-situ trip against the held pass, then the gated count
+    cal = calibrate(env, folder, netlist_text, ramps, level)
+    shift = cal.shifts[UNITS[0]]
+    print(f"cal_shift_clocks = {shift}")
+    print(f"cal_offset_clocks = {cal.offsets[UNITS[0]]}")
     counted = list(UNITS) if count_all else counted_units(UNITS, held, SPARE)
     if free is not None and free not in counted:
         counted = [u for u in UNITS if u in counted or u == free]
-    counts, trips, _, offsets, miss, plan, last_edge, times, lag = aimed_count(
-        env, folder, netlist_text, ramps, level, counted, None, "count")
+    result = aimed_count(env, folder, netlist_text, ramps, level, counted, None, "count", cal)
+    counts, trips = result.counts, result.trips
 
     worst = 0.0
     for unit in UNITS:
@@ -750,6 +821,8 @@ def main():
     # Within a clock meas_cmp kicks vmeas away from the plate and back; five nanoseconds
     # before the latch edge the kick has settled and only the switch drop is left.
     for unit in counted:
+        source = cal if unit in cal.counts else result
+        times, lag = source.times, source.lag
         decision = fall_time(trips[unit] - 1)
         period = (times >= decision - PERIOD / 2 - 1e-9) & (times <= decision + PERIOD / 2 - 1e-9)
         print(f"trip_lag_{unit}_mv = {1e3 * np.interp(decision, times, lag):.4f}")
@@ -763,15 +836,18 @@ def main():
     print(f"charge_noise_counts_rms = {noise:.3f}")
     print(f"sweeps_for_0p4pct = {sweeps_needed(noise, counts[spare], RATIO_LIMIT_PCT)}")
     print(f"ratio_err_pct = {worst:.4f}")
-    print(f"prediction_miss_clocks = {miss}")
-    print(f"trip_offset_clocks_median = {np.median(list(offsets.values())):.1f}")
-    print(f"clocks_run = {clocks_run(plan.windows)}")
-    print(f"clocks_nominal = {last_edge}")
+    for unit in counted:
+        print(f"trip_shift_{unit}_clocks = {result.shifts[unit]}")
+    print(f"aim_miss_clocks = {max(abs(value - shift) for value in result.shifts.values())}")
+    print(f"trip_offset_clocks_median = {np.median(list(result.offsets.values())):.1f}")
+    print(f"clocks_run = {clocks_run(result.plan.windows)}")
+    print(f"cal_clocks_run = {clocks_run(cal.plan.windows)}")
+    print(f"clocks_nominal = {result.last_edge}")
 
     # one unit with the clock free through its whole ramp
     if free is not None:
-        free_counts, _, _, _, _, free_plan, _, _, _ = aimed_count(
-            env, folder, netlist_text, ramps, level, [free], free, "free")
+        free_result = aimed_count(env, folder, netlist_text, ramps, level, [free], free, "free", cal)
+        free_counts, free_plan = free_result.counts, free_result.plan
         print(f"free_count_{free} = {free_counts[free]}")
         print(f"gated_count_{free} = {counts[free]}")
         print(f"free_minus_gated_{free} = {free_counts[free] - counts[free]}")

@@ -52,3 +52,23 @@ def trip_edge(crossing, period, delay):
         raise ValueError("bad crossing time or clock timing")
     fall = math.floor((crossing - delay - period / 2) / period) + 1
     return fall + 1
+
+
+def aimed_window(release, predicted, shift, fresh, early, late):
+    """Clock window [first, last) of a unit whose trip the held pass predicts at edge `predicted`.
+
+    The trip is aimed `shift` edges off the prediction. The window opens `fresh` + `early`
+    edges ahead of the aimed trip, so that a trip there still follows `fresh` decisions
+    of 0, and closes `late` edges after it. A window that would open at or before the
+    release raises.
+    """
+    values = (release, predicted, shift, fresh, early, late)
+    if not all(isinstance(v, (int,)) or float(v).is_integer() for v in values):
+        raise ValueError("edges and clock counts must be whole numbers")
+    if fresh < 1 or early < 0 or late < 1:
+        raise ValueError(f"bad window sizes fresh={fresh} early={early} late={late}")
+    aimed = int(predicted) + int(shift)
+    first, last = aimed - int(fresh) - int(early), aimed + int(late)
+    if first <= release:
+        raise ValueError(f"window opening at edge {first} is not after the release at edge {release}")
+    return first, last, aimed

@@ -81,14 +81,15 @@ def counted_units(order, errors, spares):
     return [u for u in order if u in chosen]
 
 
-def probe_level(levels, plate_at_falls, settled, hold=3):
-    """Plate level at which a clocked comparator trips on a slow rising ramp.
+def probe_level(levels, plate_at_falls, settled):
+    """Plate level at which a clocked comparator first trips on a slow rising ramp.
 
     `levels[k]` is the output read at rising edge k, which holds the decision of
     falling edge k - 1, and `plate_at_falls[k]` is the plate voltage at falling edge k.
-    The output must read 0 from edge `settled` for at least three edges, then 1 for
-    `hold` edges. The level is the midpoint between the last falling edge that
-    decided 0 and the first that decided 1.
+    The output must read 0 from edge `settled` for at least three edges. The level is
+    the midpoint between the last falling edge that decided 0 and the first that
+    decided 1. Only that first 1 counts, as in the sequencer, because meas_cmp can
+    fall back to 0 for a few clocks after its first trip.
     """
     levels = np.asarray(levels)
     plate = np.asarray(plate_at_falls, dtype=float)
@@ -104,8 +105,6 @@ def probe_level(levels, plate_at_falls, settled, hold=3):
     trip = settled + int(ones[0])
     if trip - settled < 3:
         raise ValueError(f"the comparator tripped at edge {trip}, too soon after edge {settled}")
-    if trip + hold > levels.size or not np.all(levels[trip:trip + hold] == 1):
-        raise ValueError(f"the comparator did not hold its trip at edge {trip}")
     return float(0.5 * (plate[trip - 2] + plate[trip - 1])), trip
 
 

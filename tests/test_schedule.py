@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tally.schedule import clocks_run, gated_clock, merge_windows, trip_edge
+from tally.schedule import aimed_window, clocks_run, gated_clock, merge_windows, trip_edge
 
 PERIOD = 50e-9
 DELAY = 1e-9
@@ -47,3 +47,21 @@ def test_bad_inputs_fail():
         gated_clock([(0, 2)], PERIOD, DELAY, 30e-9, 1.2)
     with pytest.raises(ValueError):
         trip_edge(float("nan"), PERIOD, DELAY)
+
+
+def test_aimed_window_brackets_the_aimed_trip():
+    assert aimed_window(100, 1200, -9, 12, 4, 5) == (1175, 1196, 1191)
+    assert aimed_window(100, 1200, 9, 12, 4, 5) == (1193, 1214, 1209)
+    # a late window and an early one differ by exactly the shift
+    late = aimed_window(100, 1200, 21, 12, 10, 32)
+    early = aimed_window(100, 1200, -21, 12, 10, 32)
+    assert late[0] - early[0] == 42
+
+
+def test_aimed_window_refuses_to_open_before_the_release():
+    with pytest.raises(ValueError):
+        aimed_window(1190, 1200, 0, 12, 4, 5)
+    with pytest.raises(ValueError):
+        aimed_window(100, 1200, 0.5, 12, 4, 5)
+    with pytest.raises(ValueError):
+        aimed_window(100, 1200, 0, 0, 4, 5)

@@ -96,9 +96,22 @@ def test_probe_level_rejects_a_trip_it_cannot_bracket():
     chatter = np.zeros(101, dtype=int)
     chatter[40] = 1
     with pytest.raises(ValueError):
-        probe_level(chatter, falls, 10)
-    with pytest.raises(ValueError):
         probe_level(chatter, falls[:20], 10)
+    garbled = chatter.astype(float)
+    garbled[60] = 0.5
+    with pytest.raises(ValueError):
+        probe_level(garbled, falls, 10)
+
+
+def test_probe_level_takes_the_first_trip_as_the_sequencer_does():
+    falls = 0.30 + 0.001 * np.arange(100)
+    # two ones, seven zeros, then ones for good (ss_hot sample 1)
+    levels = np.zeros(101, dtype=int)
+    levels[[40, 41]] = 1
+    levels[49:] = 1
+    level, trip = probe_level(levels, falls, 10)
+    assert trip == 40
+    assert level == pytest.approx(0.3385)
 
 
 def test_ramp_from_a_record_that_crossed():
