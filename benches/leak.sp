@@ -68,8 +68,8 @@ xls_n5 vdd vss vboost lo tg_n5 lshift
 xls_n6 vdd vss vboost lo tg_n6 lshift
 xls_ns vdd vss vboost lo tg_ns lshift
 
-xarray vss vmeas lo tg_p0 tg_p1 tg_p2 tg_p3 tg_p4 tg_p5 tg_p6 tg_ps tg_n0 tg_n1 tg_n2 tg_n3 tg_n4 tg_n5 tg_n6 tg_ns
-+ top_p0 top_p1 top_p2 top_p3 top_p4 top_p5 top_p6 top_ps top_n0 top_n1 top_n2 top_n3 top_n4 top_n5 top_n6 top_ns
+xarray vss vmeas_array lo tg_p0 tg_p1 tg_p2 tg_p3 tg_p4 tg_p5 tg_p6 tg_ps tg_n0 tg_n1 tg_n2 tg_n3 tg_n4 tg_n5 tg_n6 tg_ns
++ top_p0_array top_p1 top_p2 top_p3 top_p4 top_p5 top_p6 top_ps top_n0 top_n1 top_n2 top_n3 top_n4 top_n5 top_n6 top_ns
 + bot_p0 bot_p1 bot_p2 bot_p3 bot_p4 bot_p5 bot_p6 bot_ps bot_n0 bot_n1 bot_n2 bot_n3 bot_n4 bot_n5 bot_n6 bot_ns dac_array
 
 * mirror gate tied high, so only the output junction and the off channel of isrc remain
@@ -78,8 +78,10 @@ xsrc vdd vss iref src_out isrc
 
 xcmp vdd vss cmp_in vref vss cmp_out ib_meas meas_cmp
 
-* ammeters on the selected unit, the source, the comparator and the guard line's input
+* ammeters on the selected unit, the array, the source, the comparator and the guard line's input
 vam_unit top_p0_unit top_p0 0
+vam_array vmeas_array vmeas 0
+vam_array_top top_p0_array top_p0 0
 vam_src src_out vmeas 0
 vam_cmp cmp_in vmeas 0
 vam_guard gd_in vmeas 0
@@ -123,25 +125,9 @@ let guard_junction_pa = 1e12 * into * @n.xu_p0.xmg.nsg13_lv_pmos[idb]
 let guard_channel_pa = 1e12 * into * @n.xu_p0.xmg.nsg13_lv_pmos[ids]
 let guard_pa = 1e12 * into * i(vam_unit)
 
-* selected test switch: both ends on the node, so its channel is internal
-let sel_gate_pa = 1e12 * into * (@n.xarray.xmtp0.nsg13_hv_nmos[igd] + @n.xarray.xmtp0.nsg13_hv_nmos[igs])
-let sel_junction_pa = -1e12 * into * (@n.xarray.xmtp0.nsg13_hv_nmos[idb] + @n.xarray.xmtp0.nsg13_hv_nmos[isb])
-
-* fifteen open test switches, source on vmeas
-let open_gate_pa = 0
-let open_junction_pa = 0
-let open_channel_pa = 0
-foreach unit p1 p2 p3 p4 p5 p6 ps n0 n1 n2 n3 n4 n5 n6 ns
-  let open_gate_pa = open_gate_pa + 1e12 * into * @n.xarray.xmt{$unit}.nsg13_hv_nmos[igs]
-  let open_junction_pa = open_junction_pa - 1e12 * into * @n.xarray.xmt{$unit}.nsg13_hv_nmos[isb]
-  let open_channel_pa = open_channel_pa + 1e12 * into * @n.xarray.xmt{$unit}.nsg13_hv_nmos[ids]
-end
-
-* discharge switch, drain on vmeas
-let dis_gate_pa = 1e12 * into * @n.xarray.xmdis.nsg13_hv_nmos[igd]
-let dis_junction_pa = -1e12 * into * @n.xarray.xmdis.nsg13_hv_nmos[idb]
-let dis_channel_pa = -1e12 * into * @n.xarray.xmdis.nsg13_hv_nmos[ids]
-let array_pa = sel_gate_pa + sel_junction_pa + open_gate_pa + open_junction_pa + open_channel_pa + dis_gate_pa + dis_junction_pa + dis_channel_pa
+* the array at its two ports on the node; its devices are named by the extraction, so the
+* split by device and terminal inside it comes from the schematic run
+let array_pa = 1e12 * into * (i(vam_array) + i(vam_array_top))
 
 * source output cascode, pmos drain on vmeas
 let isrc_gate_pa = -1e12 * into * @n.xsrc.xmp4.nsg13_lv_pmos[igd]
@@ -156,8 +142,7 @@ let guard_drive_gate_pa = 1e12 * into * i(vam_guard)
 let split_residual_pa = total_pa - guard_pa - array_pa - isrc_pa - meas_cmp_gate_pa - guard_drive_gate_pa
 print level_mv total_pa split_residual_pa
 print guard_pa guard_gate_pa guard_junction_pa guard_channel_pa
-print array_pa sel_gate_pa sel_junction_pa open_gate_pa open_junction_pa open_channel_pa
-print dis_gate_pa dis_junction_pa dis_channel_pa
+print array_pa
 print isrc_pa isrc_gate_pa isrc_junction_pa isrc_channel_pa
 print meas_cmp_gate_pa guard_drive_gate_pa
 
