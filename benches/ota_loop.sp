@@ -203,6 +203,15 @@ cf11 f11 xota11.vctl 1
 vf12 f12 0 dc 0 ac 1
 cf12 f12 xota12.vctl 1
 
+* start the summing nodes and outputs at the common mode: from a cold start the operating
+* point search wanders through gmin stepping for many minutes at ss_cold and ff_hot
+.nodeset v(s1p)=0.6 v(s1n)=0.6 v(o1p)=0.6 v(o1n)=0.6 v(s2p)=0.6 v(s2n)=0.6 v(o2p)=0.6 v(o2n)=0.6
++ v(s3p)=0.6 v(s3n)=0.6 v(o3p)=0.6 v(o3n)=0.6 v(s4p)=0.6 v(s4n)=0.6 v(o4p)=0.6 v(o4n)=0.6
++ v(s5p)=0.6 v(s5n)=0.6 v(o5p)=0.6 v(o5n)=0.6 v(s6p)=0.6 v(s6n)=0.6 v(o6p)=0.6 v(o6n)=0.6
++ v(s7p)=0.6 v(s7n)=0.6 v(o7p)=0.6 v(o7n)=0.6 v(s8p)=0.6 v(s8n)=0.6 v(o8p)=0.6 v(o8n)=0.6
++ v(s9p)=0.6 v(s9n)=0.6 v(o9p)=0.6 v(o9n)=0.6 v(s10p)=0.6 v(s10n)=0.6 v(o10p)=0.6 v(o10n)=0.6
++ v(s11p)=0.6 v(s11n)=0.6 v(o11p)=0.6 v(o11n)=0.6 v(s12p)=0.6 v(s12n)=0.6 v(o12p)=0.6 v(o12n)=0.6
+
 * every node gets 1e12 ohm to ground because the spare top plates and other switch-isolated
 * nodes are held only by leakage, and at ss_cold the operating point fails without it
 .options method=gear reltol=1e-4 rshunt=1e12

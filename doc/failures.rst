@@ -133,15 +133,15 @@ generator's gap and the integrators' settling at ss_cold are the first places to
 Loop-gain deck without an operating point at ff_hot
 ---------------------------------------------------
 
-After the guarded plate switch of dac_unit gained its NMOS gate pass, ota_loop finds no operating
-point at ff_hot (gmin and source stepping fail, and the transient operating point does not finish
-inside the deck's limit), and ``make crossings`` found the same at fast and hot with slow passives.
-The deck passes at tt, ss_cold and ss_hot with its margins unchanged. The same ff_hot deck with
-only that pass device removed from its netlist copy finds its operating point by dynamic gmin
-stepping and reads 66.3 / 102.8 deg differential and 59.4 / 64.3 deg common mode, the margins of
-the previous sign-off run, so the pass device is what the operating point trips on. Not mended yet:
-the rows ``dm_stability`` and ``cm_stability`` stand open, and the deck's limit is 5 minutes so
-that the stalled run ends early.
+After the guarded plate switch of dac_unit gained its NMOS gate pass, ota_loop found no operating
+point at ff_hot (gmin and source stepping failed, and the transient operating point did not
+finish inside the deck's limit), and ``make crossings`` found the same at fast and hot with slow
+passives. With the inner node's switch to VCM widened (see the slow-cold gain error below) ff_hot
+found its point, but ss_cold then wandered through gmin stepping for more than 5 minutes. The
+search, not the circuit, was at fault: the deck holds twelve loops of up to 16 units each, all
+started from zero. A ``.nodeset`` of every summing node and output at the common mode lets the
+ss_cold deck find its point in 76 s, and gives 72.9 / 100.6 deg differential and 67.3 / 69.7 deg
+common mode, as before. ``signoff sim`` of ota_loop then met both rows at every corner.
 
 Sequencer image not found by d_cosim
 ------------------------------------
