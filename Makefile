@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl main check test signoff clean meas-sweep crossings layout layout-plot
+.PHONY: all netlists rtl main check test signoff clean meas-sweep crossings layout layout-plot swap-stress
 .DELETE_ON_ERROR:
 
 all: netlists rtl main
@@ -97,6 +97,15 @@ crossings: netlists
 	$(PYTHON) benches/crossings.py --config $(CROSSINGS) --rows $(CONFIG) --stdout build/crossings.log \
 		--runs build/crossings --out build/crossings.txt || status=1; \
 	exit $$status
+
+# The whole circuit with the spare swapped in and out (two unit returns, an abort and RST_N in
+# phase 2) against the same run with frozen selects, at three corners side by side.
+SWAP_CORNERS ?= tt,ss_cold,ff_hot
+
+swap-stress: netlists rtl layout
+	@mkdir -p build
+	signoff sim $(CONFIG) swap_stress --corner $(SWAP_CORNERS) -j 3 >build/swap_stress.txt 2>&1; \
+		status=$$?; cat build/swap_stress.txt; exit $$status
 
 clean:
 	rm -rf build
