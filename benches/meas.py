@@ -591,12 +591,13 @@ def stepped_hold(folder):
 
 
 def run_deck(deck):
-    """One ngspice run, retried on a stalled time step with first-order gear, then reltol 1e-4.
+    """One ngspice run, retried on a stalled time step with reltol 1e-4, then first-order gear.
 
     The stalls are a NaN from the MOS model reached by a Newton iterate, in the guard
     line's recovery after a select and at latch decisions taken with meas_cmp's preamp
-    balanced. They move with the time-step history. The trapezoidal rule's ringing
-    makes such iterates likelier, so it is no retry.
+    balanced. At ss_cold most fall 0.36 to 0.40 us after a select, as the discharge
+    ends, and stay there on first-order gear, while reltol 1e-4 has passed them. The
+    trapezoidal rule's ringing makes such iterates likelier, so it is no retry.
     """
     try:
         run_ngspice(deck)
@@ -610,7 +611,7 @@ def run_deck(deck):
     if not found:
         raise BenchError(f"{deck.name} has no options line to retry with") from failure
     tight = re.sub(r"reltol=[0-9.eE+-]+", "reltol=1e-4", found.group(0))
-    retries = (("euler", f"{found.group(0)} maxord=1"), ("tight", tight))
+    retries = (("tight", tight), ("euler", f"{found.group(0)} maxord=1"))
     for name, options in retries:
         retry = deck.with_name(f"{deck.stem}_{name}.sp")
         retry.write_text(text.replace(found.group(0), options, 1))
