@@ -123,12 +123,25 @@ time points of the trapezoidal rule (214 against 139 a clock at tt) and 1.4 time
 Tracking error at ss_cold
 -------------------------
 
-With gear the whole circuit converts through its 256 clocks at every corner, but ss_cold tracks
-at 2.90 % FS against 0.013 to 0.089 % at the other corners, just inside the 3 % limit. Its codes
-alternate by two or three levels from one clock to the next over stretches of the record (for
-example 6 3 6 3 6 2 5 2), which the other corners do not show, so the loop runs close to a limit
-cycle at slow and cold. The cause is not found yet; the comparators' decision time, the phase
-generator's gap and the integrators' settling at ss_cold are the first places to look.
+With gear the whole circuit converted through its 256 clocks at every corner, but ss_cold tracked
+at 2.90 % FS against 0.013 to 0.089 % at the other corners, and its codes alternated by two or
+three levels from clock to clock over stretches of the record. A least-squares fit of the
+decimated output against the decimated input showed a gain of 0.861 with 0.38 % left over, where
+the other corners gave 0.999 to 1.001: a gain error of the signal transfer, not a limit cycle.
+
+One dac_unit on ideal phases, with its summing node held at VCM, showed the cause. When the bottom
+plate stepped from VREFP down to the input in phase 1, the top plate was pushed down with it and
+pulled the inner node INR along, because INR reached VCM only through a 6 um PMOS (3.6 kOhm at 0.6
+V at ss_cold, with 0.6 V of gate drive on a threshold raised by the cold). With INR low the guard
+PMOS lost its drive as well, and the plate had not returned to VCM when P1E opened. The sampled
+voltage was 75 mV off at an input of 0.45 V after a 0.9 V reference, and 15 mV off at 0.6 V,
+against less than 0.6 mV at tt and ss_hot. The error weighs the input less than the reference,
+which is the gain of 0.86.
+
+The inner node's switch to VCM is now as wide as the guard (24 um): the same single-unit check
+leaves less than 0.12 mV at ss_cold, and the whole circuit tracks at 0.167 % FS there with a gain
+of 0.998 (``signoff sim signoff/rocca_tally.toml modulator --corner ss_cold``, schematic). The
+settle deck at ss_cold improved from 17.8 to 15.2 ns, and leak at ff_hot stayed at 3.61 %.
 
 Loop-gain deck without an operating point at ff_hot
 ---------------------------------------------------
