@@ -139,7 +139,7 @@ against less than 0.6 mV at tt and ss_hot. The error weighs the input less than 
 which is the gain of 0.86.
 
 The inner node's switch to VCM is now as wide as the guard (24 um): the same single-unit check
-leaves less than 0.12 mV at ss_cold, and the whole circuit tracks at 0.167 % FS there with a gain
+leaves at most 0.22 mV at ss_cold, and the whole circuit tracks at 0.167 % FS there with a gain
 of 0.998 (``signoff sim signoff/rocca_tally.toml modulator --corner ss_cold``, schematic). The
 settle deck at ss_cold improved from 17.8 to 15.2 ns, and leak at ff_hot stayed at 3.61 %.
 
