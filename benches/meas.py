@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from benchlib import ROOT, BenchError, environment, fail, run_ngspice, write_spiceinit
 from tally.chargenoise import count_noise_rms, integrated_rms, ramp_charge_rms, sweeps_needed
-from tally.counts import count_in_window, edge_levels
+from tally.counts import count_in_window, edge_levels, window_miss
 from tally.nodecap import stepped_charge
 from tally.schedule import aimed_window, clocks_run, gated_clock, trip_edge
 from tally.trip import counted_units, crossing, held_errors, probe_level, ramp_from_record
@@ -48,7 +48,7 @@ FRESH_CLOCKS = 12
 CAL_EARLY = 10
 CAL_LATE = 32
 AIM_EARLY = 4
-AIM_LATE = 5
+AIM_LATE = 8
 RAMP_TMAX = 2e-6
 LAG_BEFORE = 5e-9
 SWING = 0.4
@@ -217,8 +217,9 @@ def build_schedule(ramps=None, counted=(), free=None, shift=0, early=AIM_EARLY, 
             edge = known[unit] + late
             continue
         predicted = trip_edge(release_time(release) + ramps[unit], PERIOD, CLK_DELAY)
+        aim = shift.get(unit, 0) if isinstance(shift, dict) else shift
         try:
-            first, last, trip = aimed_window(release, predicted, shift, FRESH_CLOCKS, early, late)
+            first, last, trip = aimed_window(release, predicted, aim, FRESH_CLOCKS, early, late)
         except ValueError as error:
             raise BenchError(f"unit {unit}: {error}") from error
         plan.windows.append((release, last) if unit == free else (first, last))
@@ -676,7 +677,7 @@ def count_pass(env, folder, netlist_text, ramps, level, counted, free, name, shi
 
     samples = edge_samples(times, out, np.arange(last_edge + 1))
     levels = np.zeros(samples.size, dtype=int)
-    result = SimpleNamespace(counts={}, trips={}, missed=[], shifts={}, offsets={},
+    result = SimpleNamespace(counts={}, trips={}, missed={}, shifts={}, offsets={},
                              plan=plan, last_edge=last_edge, times=times, lag=lag)
     for unit, release, (first, last), aimed in plan.releases:
         if unit not in counted:
@@ -692,7 +693,7 @@ def count_pass(env, folder, netlist_text, ramps, level, counted, free, name, shi
             else:
                 count = count_in_window(levels, release, first, last, FRESH_CLOCKS)
         except ValueError as error:
-            result.missed.append(unit)
+            result.missed[unit] = window_miss(levels, first, last, FRESH_CLOCKS) if unit != free else 1
             print(f"note: unit {unit} in the {name} pass: {error}")
             continue
         try:
@@ -702,7 +703,7 @@ def count_pass(env, folder, netlist_text, ramps, level, counted, free, name, shi
         trip = release + 1 + count
         result.counts[unit] = count
         result.trips[unit] = trip
-        result.shifts[unit] = trip - (aimed - shift)
+        result.shifts[unit] = trip - (aimed - (shift.get(unit, 0) if isinstance(shift, dict) else shift))
         result.offsets[unit] = trip - trip_edge(release_time(release) + own, PERIOD, CLK_DELAY)
     return result
 
@@ -723,8 +724,11 @@ def calibrate(env, folder, netlist_text, ramps, level):
 
 
 def aimed_count(env, folder, netlist_text, ramps, level, counted, free, name, cal):
-    """A count pass aimed by the calibration, repeated once with the windows aimed again
-    where a trip fell outside. The calibration's own counts join the result."""
+    """A count pass aimed by the calibration, repeated once where a trip fell outside its window.
+
+    A unit that missed is aimed again one window span later or earlier, the others as
+    before. The calibration's own counts join the result.
+    """
     shift = next(iter(cal.shifts.values()))
     known = {} if free else dict(cal.trips)
 
@@ -740,10 +744,12 @@ def aimed_count(env, folder, netlist_text, ramps, level, counted, free, name, ca
     result = one(name, shift)
     if not result.missed:
         return result
-    again = int(round(float(np.median(list(result.shifts.values())))))
+    span = AIM_EARLY + AIM_LATE
+    aims = {unit: shift + direction * span for unit, direction in result.missed.items()}
     print(f"aimed_again_{name} = {len(result.missed)}")
-    print(f"aim_shift_{name}_clocks = {again}")
-    result = one(f"{name}_aimed", again)
+    for unit, aim in aims.items():
+        print(f"aim_again_{unit}_clocks = {aim}")
+    result = one(f"{name}_aimed", aims | {u: shift for u in counted if u not in aims})
     if result.missed:
         raise BenchError(f"trips outside their windows after aiming again: {sorted(result.missed)}")
     return result

@@ -70,3 +70,20 @@ def count_in_window(levels, release, first, last, lead=3, limit=COUNT_LIMIT):
         raise ValueError(f"trip at edge {first + 1 + ones[0]} is within {lead} edges of the window start {first}")
     trip = first + 1 + int(ones[0])
     return min(trip - release - 1, limit)
+
+
+def window_miss(levels, first, last, lead):
+    """Which way a trip missed the clock window [first, last): +1 after it, -1 too early, 0 no miss.
+
+    A window with no fresh 1 missed a later trip, and one whose first 1 comes within
+    `lead` fresh samples of its start opened too late for an earlier one.
+    """
+    levels = np.asarray(levels)
+    if levels.ndim != 1 or not np.all((levels == 0) | (levels == 1)):
+        raise ValueError("levels must be a sequence of 0 and 1")
+    if not 0 <= first < last < levels.size:
+        raise ValueError(f"window [{first}, {last}) does not fit {levels.size} edges")
+    ones = np.flatnonzero(levels[first + 1:last + 1] == 1)
+    if not ones.size:
+        return 1
+    return -1 if ones[0] < lead else 0

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tally.counts import COUNT_LIMIT, count_after, count_in_window, edge_levels
+from tally.counts import COUNT_LIMIT, count_after, count_in_window, edge_levels, window_miss
 
 
 def test_levels_from_samples():
@@ -91,3 +91,19 @@ def test_window_outside_the_record_fails():
         count_in_window(np.zeros(50, dtype=int), 20, 40, 60)
     with pytest.raises(ValueError):
         count_in_window(np.zeros(50, dtype=int), 30, 20, 40)
+
+
+def test_window_miss_tells_late_from_early():
+    levels = np.zeros(60, dtype=int)
+    assert window_miss(levels, 10, 40, 12) == 1
+    levels[12:] = 1
+    assert window_miss(levels, 10, 40, 12) == -1
+    levels[:] = 0
+    levels[30:] = 1
+    assert window_miss(levels, 10, 40, 12) == 0
+    with pytest.raises(ValueError):
+        window_miss(levels, 40, 70, 12)
+    garbled = levels.astype(float)
+    garbled[20] = 0.5
+    with pytest.raises(ValueError):
+        window_miss(garbled, 10, 40, 12)
