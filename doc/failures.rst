@@ -120,6 +120,19 @@ ramp, so trtol stays at 7. The whole-circuit bench now runs on gear. It costs ab
 time points of the trapezoidal rule (214 against 139 a clock at tt) and 1.4 times the CPU: about
 20 CPU seconds a clock with the machine loaded, so a 256-clock run takes about 90 minutes.
 
+Step limit of 2.5 ns during the power-up
+----------------------------------------
+
+With gear, the 1 ns step limit took about 35 accepted points a clock between the edges, where the
+loop only holds its charge. A 2.5 ns limit stopped with ``timestep too small`` at 47.6 ns, in the
+supply ramp at about 0.57 V, with either solver. The VDD ramp now has a corner every nanosecond
+until the clock starts, which holds power-up to 1 ns steps, and the limit is 2.5 ns after it.
+With the KLU solver as well (the same steps and iterations as the default solver, an eleventh of
+its factoring time) a 100-clock run costs 15.2 CPU-s a clock at tt and ss_cold against 18.1 and
+18.2 before, with two runs side by side. The tt codes are unchanged. At ss_cold the flash
+latches resolve during the ramp as the numerics fall, so the record diverges under any change of
+step control, and the 100-clock track figure moves within 0.067 to 0.092 % between such runs.
+
 Tracking error at ss_cold
 -------------------------
 
