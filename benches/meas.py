@@ -92,26 +92,61 @@ DATA = {"p0": 1, "p1": 0, "p2": 1, "p3": 0, "p4": 1, "p5": 0, "p6": 1, "ps": 0,
         "n0": 0, "n1": 1, "n2": 0, "n3": 1, "n4": 0, "n5": 1, "n6": 0, "ns": 1}
 
 
-def unit_caps(netlist_text):
-    """The netlist with each dac_array unit's cap_cmim w set by the area table."""
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE value with an optional scale suffix (12.33u, 1.2e-5)."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise BenchError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def array_body(netlist_text):
     match = re.search(r"^\.subckt dac_array .*?^\.ends", netlist_text, re.M | re.S | re.I)
     if not match:
         raise BenchError("no dac_array subcircuit in the cell netlist")
-    body = match.group(0)
-    done = set()
+    return match
 
-    def scale(found):
-        unit = found.group(1).lower()
-        if unit not in AREA_PCT:
-            raise BenchError(f"unexpected capacitor XC{found.group(1)} in dac_array")
-        done.add(unit)
-        width = float(found.group(3)) * (1 + AREA_PCT[unit] / 100)
-        return f"XC{found.group(1)}{found.group(2)}w={width:.6e}"
 
-    body = re.sub(r"^XC(\w+)(\s.*?cap_cmim\s+)w=([0-9.eE+-]+)", scale, body, flags=re.M | re.I)
-    if done != set(AREA_PCT):
-        raise BenchError(f"dac_array units without a cap_cmim w: {sorted(set(AREA_PCT) - done)}")
-    return netlist_text[:match.start()] + body + netlist_text[match.end():]
+def array_is_extracted(netlist_text):
+    """An extracted array carries its wiring as capacitors of its own."""
+    body = array_body(netlist_text).group(0)
+    return re.search(r"^C\S*\s", body, re.M | re.I) is not None
+
+
+def unit_caps(netlist_text):
+    """The netlist with each dac_array unit's cap_cmim w set by the area table.
+
+    Units are found by their top-plate node, so schematic and extracted arrays read alike;
+    dummies, with both plates on VSS, keep their size.
+    """
+    match = array_body(netlist_text)
+    done = []
+    lines = []
+    for line in match.group(0).splitlines():
+        words = line.split()
+        if len(words) < 4 or words[3].lower() != "cap_cmim":
+            lines.append(line)
+            continue
+        top, bottom = words[1].lower(), words[2].lower()
+        if top == "vss" and bottom == "vss":
+            lines.append(line)
+            continue
+        unit = top[4:] if top.startswith("top_") else None
+        if unit not in AREA_PCT or bottom != f"bot_{unit}":
+            raise BenchError(f"unexpected capacitor {words[0]} on {words[1]} {words[2]} in dac_array")
+        widths = [k for k, word in enumerate(words) if word.lower().startswith("w=")]
+        if len(widths) != 1:
+            raise BenchError(f"capacitor {words[0]} of unit {unit} has no single w")
+        width = spice_number(words[widths[0]][2:]) * (1 + AREA_PCT[unit] / 100)
+        words[widths[0]] = f"w={width:.6e}"
+        done.append(unit)
+        lines.append(" ".join(words))
+    if sorted(done) != sorted(AREA_PCT):
+        raise BenchError(f"dac_array units not found once each: {sorted(done)}")
+    return netlist_text[:match.start()] + "\n".join(lines) + netlist_text[match.end():]
 
 
 def isolation_levels(unit):
@@ -344,7 +379,7 @@ def charge_path(env, selects, hold, lines):
                      f" p1 p1b p1e p1eb p2 p2b guard lift dac_unit")
     for unit in UNITS:
         lines.append(f"xls_{unit} vdd vss vboost tst_{unit} tg_{unit} lshift")
-    lines.append("* gate line of each test switch")
+    lines.append("* gate line of each test switch from its level shifter to the array")
     for unit in UNITS:
         lines.append(f"Cwtg_{unit} tg_{unit} 0 5f")
     lines.append("xguard vdd vss vmeas vbn_cmp guard lift guard_drive")
@@ -353,10 +388,11 @@ def charge_path(env, selects, hold, lines):
     top = " ".join(f"top_{u}" for u in UNITS)
     bot = " ".join(f"bot_{u}" for u in UNITS)
     lines.append(f"xarray vss vmeas dis {tg}\n+ {top}\n+ {bot} dac_array")
-    lines.append("* top-plate route of each unit and the vmeas trunk")
-    for unit in UNITS:
-        lines.append(f"Cwtop_{unit} top_{unit} 0 3f")
-    lines.append("Cwvmeas vmeas 0 10f")
+    if not array_is_extracted(Path(env["SIGNOFF_NETLIST"]).read_text()):
+        lines.append("* top-plate route of each unit and the vmeas trunk, until the array is extracted")
+        for unit in UNITS:
+            lines.append(f"Cwtop_{unit} top_{unit} 0 3f")
+        lines.append("Cwvmeas vmeas 0 10f")
     lines.append("\n* charge source and its pin")
     lines.append("iiref iref 0 {iref}")
     lines.append("Cpiref iref 0 1p")
