@@ -107,9 +107,12 @@ the circuit's cost a clock has not come down.
 | `make check` | runs the pytest suite and `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs every block deck at three crossings of the ranges outside the sign-off corners and writes `build/crossings.txt` |
 | `make meas-sweep` | counts all 16 units at every corner and mismatch sample, and one unit with the clock running through its whole ramp against its gated count; results in `build/meas_sweep.txt` |
+| `make layout` | draws the DAC array from `layout/dac_array.tcl` in Magic and writes `build/layout/dac_array.gds` |
+| `make layout-plot` | renders the array's GDS to `doc/dac_array_layout.png` with KLayout |
+| `make swap-stress` | runs the whole circuit at tt, ss_cold and ff_hot with the spare swapped in and out (two unit returns, an abort in a count, RST_N in phase 2) beside the same run with frozen selects; results in `build/swap_stress.txt` |
 
 Both need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with the XSPICE code models and
-d_cosim, xschem, Icarus Verilog and the `signoff` command. `signoff` is the project's sign-off
+d_cosim, xschem, Icarus Verilog, Magic, Netgen, KLayout and the `signoff` command. `signoff` is the project's sign-off
 tool: it runs the benches at the corners of `signoff/rocca_tally.limits.toml` and judges every
 row. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is on the pending list.
@@ -166,6 +169,26 @@ counts rms at tt and 2.7 to 2.8 at ff_hot, 0.28 % rms on a single-sweep ratio, s
 averaged sweeps keep the ratio within 0.4 % at 3 sigma. The host averages the counts of at least
 16 sweeps before it forms e'_j.
 
+## DAC array layout
+
+![DAC array](doc/dac_array_layout.png)
+
+`layout/dac_array.tcl` draws the array with Magic's kit generators. The 16 units (12.33 um
+cap_cmim) fill the inner 4 x 4 of a 6 x 6 grid, and 20 dummies with both plates on VSS surround
+them. P and N units form a checkerboard with a common centroid, each N unit mirrors its P unit
+across the vertical axis, and the spares sit next to the centre. Every top plate leaves through
+the same TopMetal1 stub and via stack and runs on a Metal3 line of the same length between VSS
+lines, so every route sees the same neighbours. The 16 hv test switches sit under the channels
+between their top-plate lines and a Metal1 VMEAS line, with the discharge switch at its end.
+
+`signoff run signoff/dac_array.toml` checks it with the kit's KLayout DRC deck, matches it by
+LVS against the schematic and extracts its capacitance. Its row ``top_match`` bounds the worst
+difference between a unit's top-plate node capacitance and its side's mean, because the host
+reads that difference as a unit error. The configuration also plants a fault (unit P0's top
+plate joined to N4's line) that LVS must catch. Every bench of `signoff/rocca_tally.toml`
+simulates the extracted array, so the ratio and spare rows, the leakage row and the whole circuit
+see its wiring.
+
 ## Model
 
 The real-number model is not built yet. Its figures are defined so that the distortion they
@@ -180,9 +203,10 @@ both seen.
 |---|---|
 | `xschem/` | leaf cells, one xschem schematic a cell, with the reason for each size beside the device |
 | `spice/` | the levels above: `modulator.spice` and `rocca_tally.spice` |
+| `layout/` | the DAC array's Magic script and the script that renders its picture |
 | `rtl/` | the sequencer in SystemVerilog |
 | `benches/` | ngspice decks and the command benches of the sign-off configuration |
 | `tally/` | measurement code: decimation, tracking error, power, counts, node capacitance |
 | `tests/` | pytest suite, its own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review findings and design failures |
+| `doc/` | design review findings, design failures and the array's picture |
