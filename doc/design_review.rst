@@ -54,8 +54,10 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
      - major
      - Selects and every state that RST_N forces pass latches in spare_mux that are transparent
        only while P2 is low.
-     - main_tt (modulator at tt with TEST_EN raised at clock 64). The swap-stress run with a
-       raised IREF, a unit return, an abort and RST_N in phase 2 is *open*.
+     - main_tt (modulator at tt with TEST_EN raised at clock 64), and ``make swap-stress``
+       (benches/swap_stress.py): 400 clocks with IREF at 36 nA, two unit returns, an abort in a
+       count and RST_N in phase 2, beside the same run with frozen selects, at tt, ss_cold and
+       ff_hot. Its runs are recorded in the README.
    * - R5
      - A three-clock abort cannot finish an 11-bit word already being shifted.
      - minor
@@ -110,7 +112,9 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
      - meas on the extracted array switches the other units with a recorded conversion for at
        least one unit and its spare on each side, under the same 0.4 % limit, and the coupling
        is budgeted.
-     - Needs the drawn array (*open*).
+     - The array is drawn and every bench simulates its extraction; its top-plate lines couple
+       to other units' top plates by at most 0.68 fF and to bottom plates by at most 0.08 fF.
+       meas with the other units switching a recorded conversion is not built (*open*).
    * - R8
      - The whole-circuit bench read the D pins at the first clock, 51 ns into the 100 ns supply
        ramp, where all seven sit at 0.6 V, and stopped with "a code pin sits between the logic
