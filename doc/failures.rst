@@ -284,6 +284,49 @@ gate ISO) now sits beside that PMOS. p0's early slope went to 7.56 mV/us, in lin
 units (7.5 to 7.8), with ports and normal mode unchanged. leak (3.61 % at ff_hot), settle
 (17.8 ns at ss_cold) and isrc (0.0044 % at ss_cold) read as before.
 
+Charge path at the slow corners
+-------------------------------
+
+No ss_cold or ss_hot run of the charge-path bench gave a figure, for four causes.
+
+* With the pump unclocked the count deck had no DC solution at ss_cold, so ngspice fell back to a
+  transient operating point that left isrc's 2 nA mirror tens of microseconds from settled (IREF
+  at 0.66 V against 0.71 V), and p0 ramped 30 % fast. ``rshunt=1e12`` lets gmin stepping converge
+  (about 0.4 pA at vmeas, the same for every unit), and the count deck holds the pump's reservoir
+  through 1 kOhm as the held pass does.
+* The single release clock came after the discharge switch had opened, and meas_cmp's flip back
+  to 0 put about 1.4 mV on the floating node, so every unit but the first ran about 4 clocks
+  ahead of the held pass. Two clocks now run at the end of each discharge.
+* The held pass's 1,500-clock spacing left vmeas near 0.55 V before the next ramp, which then
+  started 1.4 mV lower than after a count. The held ramps are now spaced by the stepped hold's
+  prediction plus 30 clocks.
+* The clocked trip level on the real node differs from the replica probe's by -2 to +9 mV with
+  corner and sample. A calibration deck counts p0 in a 54-clock window, and its shift against the
+  held pass aims every later window (12 fresh clocks, 4 early, 8 late). The probe takes the first
+  1, as the sequencer does, because meas_cmp dithers after its first trip (1, 1, then 0 for seven
+  clocks at ss_hot sample 1).
+
+Every ss_cold and ss_hot sample on the schematic then met both rows (0.035 to 0.214 %, spares
+1082 to 1132). Decks that stall are retried with reltol 1e-4, which passed 4 of 4 stalls where
+first-order gear passed 1. The stalls fall 0.32 to 0.54 us after a select, where a discharge
+ends, or inside a count window; the device behind them is not found.
+
+First trip of each deck on the extracted array
+----------------------------------------------
+
+With the extracted array in place, tt sample 2 read 0.699 %: p0 (counted in the calibration deck)
+and p2 (the first unit of the count deck) were 7 to 8 counts low against the spare, while ps, n0,
+n3 and ns agreed with their node capacitances within 0.04 %. Both first trips came at vmeas =
+395.8 mV and every later trip at 398.4 to 398.8 mV, so the first trip of a deck falls about 2.7 mV
+(7 clocks) early whatever unit it is. On the schematic the same sample shows no such step (first
+trips at 398.5 and 398.6 mV, later ones at 398.5 to 398.9 mV), and meas_cmp alone on a 280 fF node
+with the same clock gating trips at 403.5 mV on both of two ramps. The extracted array has no
+inner nets, only its devices and wiring capacitance between its ports (top plates to other top
+plates at most 0.68 fF, to other bottom plates at most 0.08 fF). The cause is not found; the
+first unit after entering test mode in the real sequence meets the same history, so it is a
+circuit question and not only the bench's. tt sample 3 left two trips outside their re-aimed
+windows. ``ratio`` and ``spare_count`` stay open.
+
 Top-plate switch leakage at ff_hot
 ----------------------------------
 
