@@ -311,21 +311,24 @@ Every ss_cold and ss_hot sample on the schematic then met both rows (0.035 to 0.
 first-order gear passed 1. The stalls fall 0.32 to 0.54 us after a select, where a discharge
 ends, or inside a count window; the device behind them is not found.
 
-First trip of each deck on the extracted array
-----------------------------------------------
+Trip level after the clock restarts, on the extracted array
+-----------------------------------------------------------
 
-With the extracted array in place, tt sample 2 read 0.699 %: p0 (counted in the calibration deck)
-and p2 (the first unit of the count deck) were 7 to 8 counts low against the spare, while ps, n0,
-n3 and ns agreed with their node capacitances within 0.04 %. Both first trips came at vmeas =
-395.8 mV and every later trip at 398.4 to 398.8 mV, so the first trip of a deck falls about 2.7 mV
-(7 clocks) early whatever unit it is. On the schematic the same sample shows no such step (first
-trips at 398.5 and 398.6 mV, later ones at 398.5 to 398.9 mV), and meas_cmp alone on a 280 fF node
-with the same clock gating trips at 403.5 mV on both of two ramps. The extracted array has no
-inner nets, only its devices and wiring capacitance between its ports (top plates to other top
-plates at most 0.68 fF, to other bottom plates at most 0.08 fF). The cause is not found; the
-first unit after entering test mode in the real sequence meets the same history, so it is a
-circuit question and not only the bench's. tt sample 3 left two trips outside their re-aimed
-windows. ``ratio`` and ``spare_count`` stay open.
+With the extracted array in place the ratio missed at tt: 0.699 % at sample 2 and 0.900 % at
+sample 1 of the sign-off run, and sample 3 left two trips outside their re-aimed windows, while
+ss_cold sample 1 met at 0.137 %. The trip level of meas_cmp on the real node depends on how many
+clocks have run since the gated clock restarted. At tt sample 1 trips 8 clocks into a window came
+at vmeas = 402.7 to 402.9 mV, at 16 clocks at 405.8 mV and at 18 clocks at 406.2 to 406.4 mV, and
+the comparator fell back to 0 between the first two. At sample 2 trips 16 to 19 clocks into a
+window came at 395.8 mV and those 23 to 24 clocks in at 398.4 to 398.8 mV. On the schematic the
+same sample tripped at 398.5 to 398.9 mV from 16 clocks on, so the settling after a restart is
+longer with the extracted node. The windows give 16 clocks before the aimed trip, so a unit's
+count depends on where its window opened, up to 10 counts. meas_cmp alone on a 280 fF node with
+the same gating trips at 403.5 mV on both of two ramps, and the extracted array has no inner nets
+(top plates couple to other top plates by at most 0.68 fF, gate lines to VMEAS by 0.24 fF), so
+what settles is not found yet. In the chip the clock runs through the whole ramp, so the settled
+level is the one that counts: the windows need a longer lead, or what settles must be found.
+``ratio`` and ``spare_count`` stay open.
 
 Top-plate switch leakage at ff_hot
 ----------------------------------
