@@ -23,7 +23,6 @@ TONE_BIN = 5
 AMPLITUDE = 0.15
 # the clock starts once the supply and references are up, as a host would start it
 CLK_DELAY = 151e-9
-RAMP = 100e-9
 TEST_CLOCK = 64
 CODE_PINS = [f"d{k}" for k in range(7)]
 SUPPLIES = ["vdd", "vrefp", "vrefn", "vcm"]
@@ -40,13 +39,12 @@ DECK = """\
 * Second-order gear, because under the trapezoidal rule the internal nodes of the kit devices
 * ring from step to step, and a Newton iterate thrown far off makes the PSP model return NaN at a
 * latch edge, from which ngspice does not recover.
-* KLU takes the same steps and iterations as the default solver here, with a cheaper factorization.
-.options reltol=2e-3 method=gear maxord=2 klu
+.options reltol=2e-3 method=gear maxord=2
 
 * supply and references through the package from bypassed board sources
 * Supply and references ramp up together before the clock starts: the whole circuit has no
 * DC operating point that ngspice can find, and a step into the decoupling rings the bond wires.
-vvdd vdd_s 0 pwl({supply_ramp})
+vvdd vdd_s 0 pwl(0 0 100n {{vdd}})
 xpkg_vdd vdd_s vdd 0 package
 vvrefp vrefp_s 0 pwl(0 0 100n {{vrefp}})
 xpkg_vrefp vrefp_s vrefp 0 package
@@ -93,11 +91,7 @@ save v(clk) v(inp_s) v(inn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 + v(vdd) v(vrefp) v(vrefn) v(vcm) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(xip.sel0) v(xip.dis)
 * XSPICE would cut trtol to 1 for the whole circuit, doubling the time points.
 set xtrtol=7
-* Steps are capped at 2.5 ns, because between the clock edges the loop only holds its charge
-* and a 1 ns cap spent about a fifth of the accepted points there. The supply ramp has a corner every
-* nanosecond until the clock starts, which holds the steps to 1 ns while the circuit powers up:
-* with 2.5 ns steps there the run stops with a time step too small at VDD 0.57 V.
-tran 50p {tstop} 0 2.5n uic
+tran 50p {tstop} 0 1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata {data} v(clk) v(inp_s) v(inn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
@@ -107,16 +101,6 @@ quit
 .endc
 .end
 """
-
-
-def supply_ramp():
-    """PWL pairs of the VDD ramp, with a corner every nanosecond until the clock starts."""
-    pairs = []
-    for step in range(int(CLK_DELAY / 1e-9)):
-        share = min(step * 1e-9 / RAMP, 1.0)
-        pairs.append(f"{step}n {{{share:.2f}*vdd}}")
-    lines = [" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
-    return "\n+ ".join(lines)
 
 
 def build_deck(folder, env, title, test_mode, clocks):
@@ -133,7 +117,7 @@ def build_deck(folder, env, title, test_mode, clocks):
     deck = DECK.format(
         title=title, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], extra=extra,
         root=ROOT, amplitude=AMPLITUDE, fin=TONE_BIN / (CLOCKS * PERIOD), clk_delay=CLK_DELAY,
-        high=PERIOD / 2 - 100e-12, period=PERIOD, test_pwl=test_pwl, supply_ramp=supply_ramp(),
+        high=PERIOD / 2 - 100e-12, period=PERIOD, test_pwl=test_pwl,
         tstop=clocks * PERIOD + CLK_DELAY + 2e-9, data=f"{tag}.txt",
     )
     path = folder / f"{tag}.sp"
