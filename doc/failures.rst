@@ -133,6 +133,12 @@ its factoring time) a 100-clock run costs 15.2 CPU-s a clock at tt and ss_cold a
 latches resolve during the ramp as the numerics fall, so the record diverges under any change of
 step control, and the 100-clock track figure moves within 0.067 to 0.092 % between such runs.
 
+The next whole sign-off run on those settings (extracted array) stopped both tt decks with
+``timestep too small`` and ``cause unrecorded``, the test-mode deck at 4.077 us (clock 78) and the
+plain one at 12.15 us (clock 240), beyond the 100 clocks the comparison had run. The bench is back
+on the 1 ns limit and the default solver, with which every corner had run its 256 clocks, and the
+cut of about 16 % is withdrawn until a 256-clock run at every corner shows the larger step holds.
+
 Tracking error at ss_cold
 -------------------------
 
