@@ -28,76 +28,74 @@ stays on chip and the pins carry only the recharge.
 
 ## Results
 
-All figures are simulations of the schematic on transistors (no layout is drawn yet). They come
-from one whole `signoff run` of commit d39a6e5, as CI runs it (`.ci/run` on a fresh clone), except
-where a row names another command.
+The figures come from the last whole `signoff run` (`.ci/run` on a fresh clone of commit 69adf5b,
+with other runs on the machine beside it). The DAC array is the extracted layout in every bench;
+the other blocks are schematics. Rows whose figures come from another command name it.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| track: tracking error, % FS rms | at most 3 | 0.080 | 2.903 | 0.089 | 0.013 |
-| main_tt: the same with TEST_EN raised at clock 64 | at most 3 | 0.080 (P0 swapped for the spare from clock 67) | | | |
-| power, mW | at most 4.8 | 2.98 | (2.28) | (2.40) | (4.03) |
-| VDD at the latch edges after clock 40: lowest, and largest dip in the 2 ns after | printed | 1.1985 V, 1.62 mV | 1.0788 V, 1.17 mV | 1.0787 V, 1.21 mV | 1.3182 V, 2.44 mV |
-| psrr: worst of 10 mismatch samples, dB | at least 40 (stretch 50) | 60.0 | 60.0 | 56.5 | 59.6 |
-| settle, ns | at most 20 | 13.1 | 17.8 | 16.4 | 11.8 |
-| dm_stability, int1 / int2, deg | at least 45 | 70.5 / 101.1 | 72.9 / 100.6 | 72.9 / 99.6 | no operating point |
-| cm_stability, OTA1 / OTA2, deg | at least 45 | 64.3 / 68.5 | 67.3 / 69.7 | 63.5 / 67.4 | no operating point |
-| startup: clocks to 5 % of VBOOST | at most 100 | 14 | 21 | 19 | 12 |
+| track: tracking error, % FS rms | at most 3 | deck stopped | 0.107 | 0.073 | 0.048 |
+| main_tt: the same with TEST_EN raised at clock 64 | at most 3 | deck stopped | | | |
+| power, mW | at most 4.8 | deck stopped | (2.30) | (2.42) | (4.05) |
+| VDD at the latch edges after clock 40: level, and largest dip in the 2 ns after | printed | | 1.0788 V, 1.49 mV | 1.0787 V, 1.63 mV | 1.3182 V, 2.89 mV |
+| psrr: worst of 10 mismatch samples, dB | at least 40 (stretch 50) | met | met | 56.6 | met |
+| settle, ns | at most 20 | | | 16.2 (worst) | 11.8 (least) |
+| dm_stability / cm_stability, deg (`signoff sim ota_loop`) | at least 45 | 70.5 / 64.3 | 72.9 / 67.3 | 72.9 / 63.5 | 66.3 / 59.4 |
+| startup: clocks to 5 % of VBOOST | at most 100 | | 21 (worst) | | 12 (least) |
 | leak (project row), % of 2 nA | at most 5 | | | | 3.61 |
 | isrc (project row): current change from 0 to 0.45 V, % | at most 1 | | 0.0044 | | |
-| ratio, %: worst counted unit, samples 1, 2, 3 | at most 0.4 | no figure, 0.239, 0.059 | no figure | no figure | 0.099, 0.138, 0.363 |
-| spare_count, P / N, samples 1, 2, 3 | 800 to 1300 | no figure, 1000 / 1003, 1037 / 1036 | no figure | no figure | 934 / 934, 903 / 904, 946 / 943 |
+| ratio, %: worst counted unit, samples 1, 2, 3 | at most 0.4 | 0.900, 0.699, no figure | 0.137, 0.069, 0.102 | 0.171, 0.103, 0.089 | 0.699, 0.040, 0.126 |
+| spare_count, P / N, samples 1, 2, 3 | 800 to 1300 | 1109 / 1099, 1090 / 1089, no figure | 1203 / 1203, 1182 / 1181, 1196 / 1196 | 1200 / 1199, 1180 / 1179, 1198 / 1198 | 997 / 997, 985 / 984, 1008 / 1008 |
+| top_match (signoff/dac_array.toml), % | at most 0.025 | met | met | | met |
 | agree, sndr, sfdr | | model not built | | | |
 
 Power in brackets is printed at corners where the specification gives no power row.
 
-The whole circuit now converts through all 256 clocks at every corner, on second-order gear
-integration. The earlier stops were a NaN from the PSP model of a level shifter's hv device,
-reached by a Newton iterate under the trapezoidal rule's ringing, from which ngspice does not
-recover (doc/failures.rst). At ss_cold the tracking error is 2.90 %, 30 times that of the other
-corners and just inside its limit. Its codes alternate by two or three levels from clock to clock
-over stretches of the record, a pattern the other corners do not show, so the loop is close to a
-limit cycle there. The cause is not found yet.
+In that run both tt decks of the whole circuit stopped on the time step (clocks 78 and 240), under
+a 2.5 ns step limit and the KLU solver that 100-clock comparisons had passed. The bench is back on
+the 1 ns limit and the default solver, with which every corner had run its 256 clocks in the run
+before (tt: track 0.080 %, main_tt 0.080 % with P0 swapped for the spare from clock 67, power 2.98
+mW). The three rows stand open until a whole run shows them again. ota_loop at ff_hot did not
+finish inside its 5-minute limit under that run's load; alone it meets both margins, and the limit
+is now 15 minutes.
 
-ota_loop finds no operating point at ff_hot since the guarded plate switch of dac_unit gained its
-NMOS gate pass, and the deck reaches its time limit. The stability rows stay open for that corner.
+The slow-cold tracking error of the previous runs (2.90 %) was a signal-transfer gain of 0.86,
+because the inner node of each DAC unit reached VCM through too narrow a switch at ss_cold (see
+doc/failures.rst). With that switch widened ss_cold tracks at 0.107 % on the extracted array.
 
-The charge-path bench met the ratio and spare rows in every run that gave a figure: tt samples 2
-and 3 and all three ff_hot samples. At ss_cold and ss_hot no run gave a figure. Five trips fell
-outside their clock windows, one comparator probe did not hold its trip and one count deck stopped
-through every retry. tt sample 1 gave no figure.
+On the extracted array the charge path meets ratio and spare_count at every ss_cold and ss_hot
+sample and at two ff_hot samples. At tt and at ff_hot sample 1 units read up to 0.90 % off,
+because meas_cmp's trip level keeps settling for about 20 clocks after the bench's gated clock
+restarts, past the 16 clocks its windows run ahead of a trip. In the chip the clock runs through
+the whole ramp, so the bench's windows need a longer lead or the settling must be found
+(doc/failures.rst).
+
+`make crossings` ran every block deck at three crossings outside the sign-off corners
+(build/crossings.txt, schematic). Every row is met: at fast and hot with the low supply psrr 117
+dB, settle 12.8 ns, margins 68.8 / 63.1 deg, start-up 14 clocks, leak 3.52 %, isrc 0.071 %; at
+slow and cold with fast passives 109.9 dB, 12.0 ns, 68.7 / 57.0 deg, 21 clocks, 0.11 %, 0.0045 %;
+at fast and hot with slow passives 105.3 dB, 13.0 ns, 69.8 / 69.6 deg, 12 clocks, 3.61 %, 0.108 %.
 
 The test-switch deck (`signoff sim signoff/rocca_tally.toml switch_vth --corner ss_cold`) shifts
 the switch threshold by -3, 0 and +3 sigma (12.8 mV for its 0.3/1 um) and reads the plate 0.034,
 0.035 and 0.036 mV behind vmeas at the trip, against about 0.5 mV a count.
 
-`make crossings` runs every block deck at three crossings of the ranges outside the sign-off
-corners and writes build/crossings.txt; no whole run of it has finished yet. The figures below are
-schematic simulations from `signoff sim signoff/crossings.toml` with the same decks, one crossing
-at a time. At fast and hot with the low supply (ff, 1.08 V, 85 C) every block row is met (psrr
-117.8 dB, settle 12.9 ns, phase margins 68.8 and 63.1 deg, start-up 14 clocks, leak 3.52 %, isrc
-0.071 %). At slow and cold with fast passives psrr reads 110.5 dB, settle 14.4 ns and the phase
-margins 68.7 and 57.1 deg. At fast and hot with slow passives psrr reads 105.9 dB and settle 13.1
-ns, ota_loop finds no operating point, and the other decks have not run.
-
 clkgen keeps a 1.10 ns non-overlap gap and a 0.70 ns P1E lead at ff_hot, its smallest, and 2.02
-ns and 1.42 ns at ss_cold (`signoff sim clkgen`). The flash comparator's offset is 2.8 mV rms
-(three mismatch samples of seven comparators at tt, against 4 mV) and it decides within 0.97 ns
-at ss_cold and 0.87 ns at ss_hot (`signoff sim comparator`, run on the same comparator cell
-before this revision). Every row that is not met, and every part not built yet, stands in
-`signoff/pending` with its reason, and CI prints that list. `signoff run` therefore ends in
-SIGNOFF OPEN, not SIGNOFF PASS.
+ns and 1.42 ns at ss_cold (`signoff sim clkgen`). Every row that is not met, and every part not
+built yet, stands in `signoff/pending` with its reason, and CI prints that list. `signoff run`
+therefore ends in SIGNOFF OPEN, not SIGNOFF PASS. `make swap-stress` and `make meas-sweep` have not
+finished a run yet.
 
 ## CPU time
 
-| bench | budget | measured |
+| bench | budget | measured in the last whole run |
 |---|---|---|
-| modulator, 256 clocks | 40 CPU-min a run under CI load (9.4 s a clock) | 5,387 to 5,595 CPU-s a run in the sign-off run (21.0 to 21.9 s a clock, 229 to 242 time points a clock and 3.9 to 4.2 Newton iterations a point, on gear) |
-| meas | 10 CPU-min a run | 1,147 to 2,212 s for a run that gave its figures |
-| whole `.ci/run` on 8 cores | 60 min | 6,922 s (115 min), the whole-circuit runs setting the length, with other runs on the machine beside it |
+| modulator, 256 clocks | 40 CPU-min a run under CI load (9.4 s a clock) | 4,455 to 4,773 CPU-s a run at ss_cold, ss_hot and ff_hot (17.4 to 18.6 s a clock, 233 to 236 time points a clock, on gear with the 2.5 ns limit since withdrawn); 5,387 to 5,595 CPU-s with the 1 ns limit in the run before |
+| meas | 10 CPU-min a run | 912 to 1,760 s |
+| whole `.ci/run` on 8 cores | 60 min | 6,196 s (103 min), with other runs on the machine beside it |
 
-The budgets are not met. Gear takes about 1.5 times the time points of the trapezoidal rule, and
-the circuit's cost a clock has not come down.
+The budgets are not met. The whole circuit's cost is set by device evaluations (about 84 % of the
+time), and the step count after each clock edge.
 
 ## Commands
 
