@@ -73,8 +73,8 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
        boost, lshift and meas_cmp.
      - The plan's 20 ms a clock proved 150 times short with the kit's PSP models. The bench
        gates its clock to the edges that matter, counts only the first, the worst and the spare
-       unit of each side, and prints its CPU time (730 to 1530 s a run, over the 10-minute
-       budget, *open*).
+       unit of each side, and prints its CPU time (912 to 1,760 s a run on the extracted
+       array in the last whole run, over the 10-minute budget, *open*).
    * - R7
      - A 1 uA ideal ramp timed at vmeas leaves the plate behind when the switch is weak, so the
        node-capacitance reference was ill-defined.
@@ -143,7 +143,8 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
      - Budgets at loaded rates, meas within 10 CPU-minutes a run, planted faults aimed at short
        decks.
      - Each command bench prints its CPU time (modulator also its time points a clock and Newton
-       iterations a point), and .ci/run prints its wall time.
+       iterations a point), and .ci/run prints its wall time: 6,196 s in the last whole run, over
+       the 60-minute goal and under the 120-minute limit (*open*).
    * - R11
      - The measured plate's own lv PMOS switches leak 368 pA at ff_hot, and a test-mode gate
        level, a well at the pump level or narrowing each fall short.
