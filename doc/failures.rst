@@ -317,24 +317,22 @@ Every ss_cold and ss_hot sample on the schematic then met both rows (0.035 to 0.
 first-order gear passed 1. The stalls fall 0.32 to 0.54 us after a select, where a discharge
 ends, or inside a count window; the device behind them is not found.
 
-Trip level after the clock restarts, on the extracted array
------------------------------------------------------------
+Two trip levels of meas_cmp on the extracted array
+--------------------------------------------------
 
-With the extracted array in place the ratio missed at tt: 0.699 % at sample 2 and 0.900 % at
-sample 1 of the sign-off run, and sample 3 left two trips outside their re-aimed windows, while
-ss_cold sample 1 met at 0.137 %. The trip level of meas_cmp on the real node depends on how many
-clocks have run since the gated clock restarted. At tt sample 1 trips 8 clocks into a window came
-at vmeas = 402.7 to 402.9 mV, at 16 clocks at 405.8 mV and at 18 clocks at 406.2 to 406.4 mV, and
-the comparator fell back to 0 between the first two. At sample 2 trips 16 to 19 clocks into a
-window came at 395.8 mV and those 23 to 24 clocks in at 398.4 to 398.8 mV. On the schematic the
-same sample tripped at 398.5 to 398.9 mV from 16 clocks on, so the settling after a restart is
-longer with the extracted node. The windows give 16 clocks before the aimed trip, so a unit's
-count depends on where its window opened, up to 10 counts. meas_cmp alone on a 280 fF node with
-the same gating trips at 403.5 mV on both of two ramps, and the extracted array has no inner nets
-(top plates couple to other top plates by at most 0.68 fF, gate lines to VMEAS by 0.24 fF), so
-what settles is not found yet. In the chip the clock runs through the whole ramp, so the settled
-level is the one that counts: the windows need a longer lead, or what settles must be found.
-``ratio`` and ``spare_count`` stay open.
+With the extracted array in place the ratio missed at tt (0.900 % at sample 1 and 0.699 % at
+sample 2 of the sign-off run, no figure at sample 3) and at ff_hot sample 1 (0.699 %), while every
+ss_cold and ss_hot sample met. In the clocked windows meas_cmp reads 1 first at vmeas = 402.5 to
+402.9 mV (tt sample 1), then 0 for about ten clocks, then 1 from 405.8 to 406.4 mV on. The same
+two levels came with windows opening 16 and 32 clocks ahead of the aimed trip, so they are no
+settling after the gated clock restarts. A window that opens inside the dead band between them,
+or whose fresh-zero count rejects the first 1, counts the later level, about 10 counts high, and
+a window that holds the first 1 counts the earlier level; units aimed differently then disagree by
+up to 0.9 %. The sequencer stops at the first 1, so the first level is the one to count. A
+decision-dependent kickback onto vmeas is the likely cause of the dead band (meas_cmp alone on a
+280 fF node tripped at 403.5 mV on both of two ramps, without the falling back). On the schematic
+the same samples showed one level. The windows must hold the first 1 of every unit, and the dead
+band must be found in meas_cmp. ``ratio`` and ``spare_count`` stay open.
 
 Top-plate switch leakage at ff_hot
 ----------------------------------

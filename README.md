@@ -65,10 +65,10 @@ doc/failures.rst). With that switch widened ss_cold tracks at 0.107 % on the ext
 
 On the extracted array the charge path meets ratio and spare_count at every ss_cold and ss_hot
 sample and at two ff_hot samples. At tt and at ff_hot sample 1 units read up to 0.90 % off,
-because meas_cmp's trip level keeps settling for about 20 clocks after the bench's gated clock
-restarts, past the 16 clocks its windows run ahead of a trip. In the chip the clock runs through
-the whole ramp, so the bench's windows need a longer lead or the settling must be found
-(doc/failures.rst).
+because on the extracted node meas_cmp reads 1 first near 402.7 mV, falls back to 0 for about
+ten clocks and reads 1 again from about 406.2 mV on. A window that misses the first 1 counts about
+10 high, while the sequencer stops at the first 1. The windows must hold every unit's first 1, and
+the dead band must be found in meas_cmp (doc/failures.rst).
 
 `make crossings` ran every block deck at three crossings outside the sign-off corners
 (build/crossings.txt, schematic). Every row is met: at fast and hot with the low supply psrr 117
