@@ -331,7 +331,7 @@ a window that holds the first 1 counts the earlier level; units aimed differentl
 up to 0.9 %. The sequencer stops at the first 1, so the first level is the one to count. A
 decision-dependent kickback onto vmeas is the likely cause of the dead band (meas_cmp alone on a
 280 fF node tripped at 403.5 mV on both of two ramps, without the falling back). On the schematic
-the same samples showed one level. The windows must hold the first 1 of every unit, and the dead
+tt sample 2 showed one level (398.5 to 398.9 mV). The windows must hold the first 1 of every unit, and the dead
 band must be found in meas_cmp. ``ratio`` and ``spare_count`` stay open.
 
 Top-plate switch leakage at ff_hot
