@@ -161,14 +161,8 @@ def supply_at_latch(data, clocks):
     return falls, before, lowest
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--clocks", type=int, default=CLOCKS,
-                        help="shorter runs while designing; sign-off takes the default")
-    clocks = parser.parse_args().clocks
-    if clocks < START_CLOCKS + 3 * 20:
-        raise BenchError(f"{clocks} clocks leave too few decimated outputs after the start-up")
-
+def prepare_folder():
+    """The corner from signoff, with the sequencer image and model set-up in the run folder."""
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = env["SIGNOFF_VDD"]
@@ -179,6 +173,18 @@ def main():
         raise BenchError(f"{image} missing; run make rtl")
     shutil.copy(image, folder / "seq.vvp")
     write_spiceinit(folder)
+    return env, folder, vdd
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--clocks", type=int, default=CLOCKS,
+                        help="shorter runs while designing; sign-off takes the default")
+    clocks = parser.parse_args().clocks
+    if clocks < START_CLOCKS + 3 * 20:
+        raise BenchError(f"{clocks} clocks leave too few decimated outputs after the start-up")
+
+    env, folder, vdd = prepare_folder()
 
     # the tt test-mode run goes side by side with the plain one
     runs = [False, True] if env["SIGNOFF_CORNER"] == "tt" else [False]

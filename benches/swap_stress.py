@@ -3,7 +3,6 @@
 
 import argparse
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -13,8 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import modulator
-from benchlib import (ROOT, BenchError, environment, fail, read_wrdata, run_ngspice,
-                      stdcell_supplement, transient_statistics, write_spiceinit)
+from benchlib import BenchError, fail, read_wrdata, run_ngspice, transient_statistics
 from tally.codes import START_CLOCKS, first_full_output
 from tally.decimate import code_to_level, sinc2
 
@@ -133,16 +131,7 @@ def main():
     if clocks < RESET + RESET_CLOCKS + 60:
         raise BenchError(f"{clocks} clocks end before the reset and its recovery")
 
-    env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    vdd = env["SIGNOFF_VDD"]
-    if not np.isfinite(vdd):
-        raise BenchError("SIGNOFF_VDD unset")
-    image = ROOT / "build/rtl/seq.vvp"
-    if not image.is_file():
-        raise BenchError(f"{image} missing; run make rtl")
-    shutil.copy(image, folder / "seq.vvp")
-    write_spiceinit(folder)
+    env, folder, vdd = modulator.prepare_folder()
 
     built = [build_deck(folder, env, frozen, clocks) for frozen in (False, True)]
     seconds = run_ngspice(*[deck for deck, _ in built])
