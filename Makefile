@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl main check test signoff clean meas-sweep crossings layout layout-plot swap-stress
+.PHONY: all netlists rtl main check test signoff clean meas-sweep crossings layout layout-plot swap-stress steps trap
 .DELETE_ON_ERROR:
 
 all: netlists rtl main
@@ -43,7 +43,8 @@ build/rtl/seq.vvp: rtl/seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-main: netlists rtl
+# every bench simulates the extracted array, so the main run needs its layout
+main: netlists rtl layout
 	signoff sim $(CONFIG) modulator --corner tt
 
 test:
@@ -106,6 +107,28 @@ swap-stress: netlists rtl layout
 	@mkdir -p build
 	signoff sim $(CONFIG) swap_stress --corner $(SWAP_CORNERS) -j 3 >build/swap_stress.txt 2>&1; \
 		status=$$?; cat build/swap_stress.txt; exit $$status
+
+# Every corner's whole circuit once more for 100 clocks under another step sequence (reltol
+# 1.5e-3, clock 0.3 ns later), beside the default one of sign-off.
+STEP_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
+STEP_JOBS ?= 4
+
+steps: netlists rtl layout
+	@mkdir -p build
+	MODULATOR_CLOCKS=100 MODULATOR_STEPS=perturbed signoff sim $(CONFIG) modulator --corner $(STEP_CORNERS) \
+		-j $(STEP_JOBS) --out build/steps >build/steps.txt 2>&1; status=$$?; cat build/steps.txt; exit $$status
+
+# A deck under a floating-point trap on invalid operations, which names the device whose model
+# first returns NaN and its terminal voltages: make trap DECK=build/.../normal.sp
+build/fptrap.so: benches/fptrap.c
+	@mkdir -p $(@D)
+	$(CC) -O2 -Wall -fPIC -shared -o $@ $< -ldl -lm
+
+trap: build/fptrap.so
+	@test -n "$(DECK)" -a -f "$(DECK)" || { echo "make trap DECK=path/to/deck.sp"; exit 1; }
+	cd $(dir $(DECK)) && LD_PRELOAD=$(CURDIR)/build/fptrap.so ngspice -b $(notdir $(DECK)) \
+		>$(basename $(notdir $(DECK))).trap.log 2>&1; \
+		grep '^fptrap' $(basename $(notdir $(DECK))).trap.log; echo "log: $(dir $(DECK))$(basename $(notdir $(DECK))).trap.log"
 
 clean:
 	rm -rf build

@@ -76,7 +76,7 @@ xarray vss vmeas_array lo tg_p0 tg_p1 tg_p2 tg_p3 tg_p4 tg_p5 tg_p6 tg_ps tg_n0 
 vnoref iref 0 {vdd}
 xsrc vdd vss iref src_out isrc
 
-xcmp vdd vss cmp_in vref vss cmp_out ib_meas meas_cmp
+xcmp vdd vss cmp_in vref vss cmp_out ib_meas vss meas_cmp
 
 * ammeters on the selected unit, the array, the source, the comparator and the guard line's input
 vam_unit top_p0_unit top_p0 0

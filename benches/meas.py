@@ -304,7 +304,7 @@ rclk clk_s clk 100
 
 * comparator and the blocks that feed it, ahead of the rest so that a probe deck
 * holding only these draws the same mismatch
-xcmp vdd vss vmeas vref_meas clk cmp_out ib_meas meas_cmp
+xcmp vdd vss vmeas vref_meas clk cmp_out ib_meas dis meas_cmp
 Cwout cmp_out 0 10f
 {bias}
 {refcap}
@@ -533,6 +533,9 @@ def build_probe_deck(env, netlist_text, iref):
     clock = "vclk clk_s 0 " + pwl_text(gated_clock([(0, clocks)], PERIOD, CLK_DELAY, EDGE, vdd))
     lines = [deck_head(env, netlist_text, "comparator probe", clock)]
     lines.append(f"""
+* discharge released, as during a count
+vdis dis 0 0
+
 * replica charge node from a bench current
 iprobe 0 plate pwl(0 0 {EDGE:.4g} {PROBE_FAST:.4g} {fast:.6e} {PROBE_FAST:.4g} {fast + EDGE:.6e} {iref:.4g})
 Cplate plate 0 {PROBE_PLATE:.4g}

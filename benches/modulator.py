@@ -2,6 +2,7 @@
 """Whole-circuit run: rocca-tally on transistors with the sequencer in Icarus."""
 
 import argparse
+import os
 import shutil
 import sys
 from pathlib import Path
@@ -23,6 +24,10 @@ TONE_BIN = 5
 AMPLITUDE = 0.15
 # the clock starts once the supply and references are up, as a host would start it
 CLK_DELAY = 151e-9
+# A second step sequence for the same circuit: a run that completes only under one sequence
+# completes by luck, so make steps runs every corner under this one too.
+STEPS = {"default": {"reltol": 2e-3, "clk_delay": CLK_DELAY},
+         "perturbed": {"reltol": 1.5e-3, "clk_delay": CLK_DELAY + 0.3e-9}}
 TEST_CLOCK = 64
 CODE_PINS = [f"d{k}" for k in range(7)]
 SUPPLIES = ["vdd", "vrefp", "vrefn", "vcm"]
@@ -39,7 +44,7 @@ DECK = """\
 * Second-order gear, because under the trapezoidal rule the internal nodes of the kit devices
 * ring from step to step, and a Newton iterate thrown far off makes the PSP model return NaN at a
 * latch edge, from which ngspice does not recover.
-.options reltol=2e-3 method=gear maxord=2
+.options reltol={reltol} method=gear maxord=2
 
 * supply and references through the package from bypassed board sources
 * Supply and references ramp up together before the clock starts: the whole circuit has no
@@ -103,22 +108,23 @@ quit
 """
 
 
-def build_deck(folder, env, title, test_mode, clocks):
+def build_deck(folder, env, title, test_mode, clocks, steps):
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     levels = [(ROOT / "spice" / name).read_text() for name in ("modulator.spice", "rocca_tally.spice")]
     extra = folder / "stdcells.spice"
     extra.write_text("* kit standard cells used above the leaf cells\n" + stdcell_supplement(netlist, *levels))
+    clk_delay = steps["clk_delay"]
     if test_mode:
-        rise = CLK_DELAY + TEST_CLOCK * PERIOD + 9e-9
+        rise = clk_delay + TEST_CLOCK * PERIOD + 9e-9
         test_pwl = f"pwl(0 0 {rise:.4e} 0 {rise + 2e-10:.4e} {{vdd}})"
     else:
         test_pwl = "dc 0"
     tag = "test" if test_mode else "normal"
     deck = DECK.format(
         title=title, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], extra=extra,
-        root=ROOT, amplitude=AMPLITUDE, fin=TONE_BIN / (CLOCKS * PERIOD), clk_delay=CLK_DELAY,
-        high=PERIOD / 2 - 100e-12, period=PERIOD, test_pwl=test_pwl,
-        tstop=clocks * PERIOD + CLK_DELAY + 2e-9, data=f"{tag}.txt",
+        root=ROOT, amplitude=AMPLITUDE, fin=TONE_BIN / (CLOCKS * PERIOD), clk_delay=clk_delay,
+        high=PERIOD / 2 - 100e-12, period=PERIOD, test_pwl=test_pwl, reltol=steps["reltol"],
+        tstop=clocks * PERIOD + clk_delay + 2e-9, data=f"{tag}.txt",
     )
     path = folder / f"{tag}.sp"
     path.write_text(deck)
@@ -131,10 +137,10 @@ def sample(time, wave, instants):
     return np.interp(instants, time, wave)
 
 
-def analyse(data, vdd, clocks):
+def analyse(data, vdd, clocks, clk_delay=CLK_DELAY):
     time = data["time"]
-    rises = CLK_DELAY + PERIOD * np.arange(1, clocks + 1)
-    falls = CLK_DELAY + PERIOD * np.arange(clocks) + PERIOD / 2
+    rises = clk_delay + PERIOD * np.arange(1, clocks + 1)
+    falls = clk_delay + PERIOD * np.arange(clocks) + PERIOD / 2
 
     # codes read just before each rising edge, inputs at the sampling instant of the same cycle
     bits = np.array([sample(time, data[f"v({pin})"], rises - 1e-9) for pin in CODE_PINS])
@@ -148,14 +154,14 @@ def analyse(data, vdd, clocks):
     pins = {}
     for name in SUPPLIES:
         pins[name] = (data[f"v({name})"], -data[f"i(v{name})"])
-    power = mean_power_mw(time, pins, CLK_DELAY + PERIOD * clocks / 2, CLK_DELAY + PERIOD * clocks)
+    power = mean_power_mw(time, pins, clk_delay + PERIOD * clocks / 2, clk_delay + PERIOD * clocks)
     return error, power, codes, inputs, bubbles
 
 
-def supply_at_latch(data, clocks):
+def supply_at_latch(data, clocks, clk_delay=CLK_DELAY):
     """VDD at the pad just before each latch edge, and its lowest point in the 2 ns after."""
     time, supply = data["time"], data["v(vdd)"]
-    falls = CLK_DELAY + PERIOD * np.arange(START_CLOCKS, clocks) + PERIOD / 2
+    falls = clk_delay + PERIOD * np.arange(START_CLOCKS, clocks) + PERIOD / 2
     before = sample(time, supply, falls - 0.2e-9)
     lowest = np.array([np.min(supply[(time >= t) & (time <= t + 2e-9)]) for t in falls])
     return falls, before, lowest
@@ -178,9 +184,12 @@ def prepare_folder():
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--clocks", type=int, default=CLOCKS,
+    parser.add_argument("--clocks", type=int, default=int(os.environ.get("MODULATOR_CLOCKS", CLOCKS)),
                         help="shorter runs while designing; sign-off takes the default")
-    clocks = parser.parse_args().clocks
+    parser.add_argument("--steps", choices=sorted(STEPS), default=os.environ.get("MODULATOR_STEPS", "default"),
+                        help="step sequence; sign-off takes the default")
+    arguments = parser.parse_args()
+    clocks, steps = arguments.clocks, STEPS[arguments.steps]
     if clocks < START_CLOCKS + 3 * 20:
         raise BenchError(f"{clocks} clocks leave too few decimated outputs after the start-up")
 
@@ -188,24 +197,24 @@ def main():
 
     # the tt test-mode run goes side by side with the plain one
     runs = [False, True] if env["SIGNOFF_CORNER"] == "tt" else [False]
-    built = [build_deck(folder, env, env["SIGNOFF_CORNER"], test_mode, clocks) for test_mode in runs]
+    built = [build_deck(folder, env, env["SIGNOFF_CORNER"], test_mode, clocks, steps) for test_mode in runs]
     seconds = run_ngspice(*[deck for deck, _ in built])
     for test_mode, (deck, data_path), cpu in zip(runs, built, seconds):
         data = read_wrdata(data_path, [f"v({p})" for p in CODE_PINS] + [
             "v(clk)", "v(inp_s)", "v(inn_s)", "v(xip.sel0)", "v(xip.dis)",
             *[f"v({s})" for s in SUPPLIES], *[f"i(v{s})" for s in SUPPLIES]])
-        error, power, codes, inputs, bubbles = analyse(data, vdd, clocks)
+        error, power, codes, inputs, bubbles = analyse(data, vdd, clocks, steps["clk_delay"])
         np.savetxt(folder / (deck.stem + "_samples.txt"), np.column_stack([codes, inputs]),
                    fmt=["%d", "%.6e"], header="code input_diff_v")
         points, iterations = transient_statistics(deck.with_suffix(".log"))
         tag = "test_mode_" if test_mode else ""
         if test_mode:
-            late = data["time"] > CLK_DELAY + TEST_CLOCK * PERIOD
+            late = data["time"] > steps["clk_delay"] + TEST_CLOCK * PERIOD
             if np.max(data["v(xip.sel0)"][late]) < 0.5 * vdd:
                 raise BenchError("TEST_EN was raised but unit P0 was never selected")
             print(f"test_mode_err_pct = {error:.4f}")
         else:
-            falls, before, lowest = supply_at_latch(data, clocks)
+            falls, before, lowest = supply_at_latch(data, clocks, steps["clk_delay"])
             np.savetxt(folder / "vdd_at_latch.txt", np.column_stack([falls, before, lowest]),
                        fmt="%.6e", header="latch_edge_s vdd_before_v vdd_lowest_after_v")
             print(f"track_err_pct = {error:.4f}")
@@ -214,6 +223,8 @@ def main():
             print(f"vdd_latch_min_v = {np.min(before):.4f}")
             print(f"vdd_latch_max_v = {np.max(before):.4f}")
             print(f"vdd_latch_dip_mv = {1e3 * np.max(before - lowest):.2f}")
+        print(f"{tag}step_reltol = {steps['reltol']:.2e}")
+        print(f"{tag}clock_start_ns = {1e9 * steps['clk_delay']:.2f}")
         print(f"{tag}cpu_s = {cpu:.1f}")
         print(f"{tag}cpu_s_per_clock = {cpu / clocks:.2f}")
         print(f"{tag}points_per_clock = {points / clocks:.1f}")

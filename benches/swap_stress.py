@@ -63,7 +63,8 @@ def replace_line(text, prefix, line):
 
 def build_deck(folder, env, frozen, clocks):
     tag = "frozen" if frozen else "stress"
-    path, data = modulator.build_deck(folder, env, f"{env['SIGNOFF_CORNER']}, {tag}", False, clocks)
+    path, data = modulator.build_deck(folder, env, f"{env['SIGNOFF_CORNER']}, {tag}", False, clocks,
+                                      modulator.STEPS["default"])
     text = path.read_text()
     text = replace_line(text, "vten", f"vten ten_s 0 {test_pwl(frozen)}")
     text = replace_line(text, "vrst", f"vrst rst_s 0 {reset_pwl()}")

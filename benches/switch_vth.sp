@@ -47,7 +47,7 @@ xarray vss vmeas dis tg lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + bot vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss dac_array
 iiref iref vss {iref}
 xsrc vdd vss iref vmeas isrc
-xcmp vdd vss vmeas vref vdd out ib_meas meas_cmp
+xcmp vdd vss vmeas vref vdd out ib_meas vss meas_cmp
 cwtg tg vss 20f
 cwmeas vmeas vss 20f
 .ends path

@@ -69,7 +69,7 @@ xls_NS VDD VSS VBOOST Q_NS TG_NS lshift
 * charge current and threshold
 xisrc VDD VSS IREF VMEAS isrc
 xguard VDD VSS VMEAS VBN_CMP GUARD LIFT guard_drive
-xmcmp VDD VSS VMEAS VREF_MEAS CLKI CMP IB_MEAS meas_cmp
+xmcmp VDD VSS VMEAS VREF_MEAS CLKI CMP IB_MEAS DIS meas_cmp
 
 * sequencer
 xin_rst RSTI RST_N VDD VSS sg13g2_buf_1

@@ -12,6 +12,7 @@ C {devices/ipin.sym} -300 -340 0 0 {name=p4 lab=VREF}
 C {devices/ipin.sym} -300 -320 0 0 {name=p5 lab=CLK}
 C {devices/opin.sym} -240 -320 0 0 {name=p6 lab=OUT}
 C {devices/iopin.sym} -300 -300 0 0 {name=p7 lab=IB}
+C {devices/ipin.sym} -300 -280 0 0 {name=p8 lab=DIS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=IB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IB}
@@ -147,11 +148,12 @@ C {devices/lab_pin.sym} 2440 -120 0 0 {name=l91 lab=QA}
 C {devices/lab_pin.sym} 2440 -80 0 0 {name=l92 lab=QN}
 C {devices/lab_pin.sym} 2560 -100 0 1 {name=l93 lab=Q}
 T {hold latch, set by qa} 2440 -50 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2500 100 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {devices/lab_pin.sym} 2440 80 0 0 {name=l94 lab=QB}
-C {devices/lab_pin.sym} 2440 120 0 0 {name=l95 lab=Q}
+C {sg13g2_stdcells/sg13g2_nand3b_1.sym} 2500 100 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {devices/lab_pin.sym} 2440 60 0 0 {name=l98 lab=DIS}
+C {devices/lab_pin.sym} 2440 100 0 0 {name=l94 lab=QB}
+C {devices/lab_pin.sym} 2440 140 0 0 {name=l95 lab=Q}
 C {devices/lab_pin.sym} 2560 100 0 1 {name=l96 lab=QN}
-T {hold latch, reset by qb} 2440 150 0 0 0.2 0.2 {}
+T {hold latch, reset by qb; while dis is high q follows qa alone, so the latch never powers up balanced} 2440 170 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} 2700 -100 0 0 {name=x6 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {devices/lab_pin.sym} 2660 -100 0 0 {name=l97 lab=Q}
 C {devices/lab_pin.sym} 2740 -100 0 1 {name=l98 lab=OUT}
