@@ -141,6 +141,24 @@ def transient_statistics(log):
     return found["points"], found["iterations"]
 
 
+def solver_profile(log):
+    """Rejected time points and the share of the transient's time spent in device loading,
+    from the lines of ngspice's rusage all."""
+    text = Path(log).read_text(errors="replace")
+    names = {"rejected": "Rejected timepoints", "analysis": "Transient analysis time",
+             "load": "Transient load time"}
+    found = {}
+    for key, name in names.items():
+        match = re.search(rf"^{name}\s*=\s*([0-9.eE+-]+)\s*$", text, re.M)
+        if not match:
+            raise BenchError(f"{Path(log).name} has no '{name}' line")
+        found[key] = float(match.group(1))
+    if found["analysis"] <= 0 or not 0 <= found["load"] <= found["analysis"]:
+        raise BenchError(f"{Path(log).name}: load time {found['load']} s against analysis time "
+                         f"{found['analysis']} s")
+    return int(found["rejected"]), found["load"] / found["analysis"]
+
+
 def fail(message):
     print(f"bench error: {message}", file=sys.stderr)
     sys.exit(1)

@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from benchlib import (ROOT, BenchError, environment, fail, read_wrdata, run_ngspice,
+from benchlib import (ROOT, BenchError, environment, fail, read_wrdata, run_ngspice, solver_profile,
                       stdcell_supplement, transient_statistics, write_spiceinit)
 from tally.codes import START_CLOCKS, first_full_output, thermometer_codes
 from tally.decimate import track_error_pct
@@ -22,8 +22,13 @@ PERIOD = 50e-9
 CLOCKS = 256
 TONE_BIN = 5
 AMPLITUDE = 0.15
-# the clock starts once the supply and references are up, as a host would start it
-CLK_DELAY = 151e-9
+# Supply and references ramp over a microsecond. Over a 100 ns ramp the logic could not follow
+# below about 0.5 V, and its nodes resolved all at once near 0.55 V, where one Newton step
+# threw the iterate far off and the MOS model returned NaN.
+RAMP = 1e-6
+# the sequencer leaves reset, then the clock starts, once the supply is up
+RESET_RELEASE = RAMP + 20e-9
+CLK_DELAY = RAMP + 51e-9
 # A second step sequence for the same circuit: a run that completes only under one sequence
 # completes by luck, so make steps runs every corner under this one too.
 STEPS = {"default": {"reltol": 2e-3, "clk_delay": CLK_DELAY},
@@ -44,18 +49,19 @@ DECK = """\
 * Second-order gear, because under the trapezoidal rule the internal nodes of the kit devices
 * ring from step to step, and a Newton iterate thrown far off makes the PSP model return NaN at a
 * latch edge, from which ngspice does not recover.
-.options reltol={reltol} method=gear maxord=2
+* KLU takes the same steps and iterations as the default solver here, with a cheaper factorization.
+.options reltol={reltol} method=gear maxord=2 klu
 
 * supply and references through the package from bypassed board sources
-* Supply and references ramp up together before the clock starts: the whole circuit has no
-* DC operating point that ngspice can find, and a step into the decoupling rings the bond wires.
-vvdd vdd_s 0 pwl(0 0 100n {{vdd}})
+* Supply and references ramp up together before the clock starts, because the whole circuit has no
+* DC operating point that ngspice can find and a step into the decoupling rings the bond wires.
+vvdd vdd_s 0 pwl(0 0 {ramp} {{vdd}})
 xpkg_vdd vdd_s vdd 0 package
-vvrefp vrefp_s 0 pwl(0 0 100n {{vrefp}})
+vvrefp vrefp_s 0 pwl(0 0 {ramp} {{vrefp}})
 xpkg_vrefp vrefp_s vrefp 0 package
-vvrefn vrefn_s 0 pwl(0 0 100n {{vrefn}})
+vvrefn vrefn_s 0 pwl(0 0 {ramp} {{vrefn}})
 xpkg_vrefn vrefn_s vrefn 0 package
-vvcm vcm_s 0 pwl(0 0 100n {{vcm}})
+vvcm vcm_s 0 pwl(0 0 {ramp} {{vcm}})
 xpkg_vcm vcm_s vcm 0 package
 iibias vdd ibias {{ibias}}
 iiref iref 0 {{iref}}
@@ -73,7 +79,7 @@ vinn inn_s 0 sin({{vcm}} {amplitude} {fin} 0 0 180)
 rinn inn_s inn 100
 vclk clk_s 0 pulse(0 {{vdd}} {clk_delay} 100p 100p {high} {period})
 rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 120n 0 120.2n {{vdd}})
+vrst rst_s 0 pwl(0 0 {reset} 0 {reset_end} {{vdd}})
 rrst rst_s rst_n 1k
 vten ten_s 0 {test_pwl}
 rten ten_s test_en 1k
@@ -101,7 +107,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata {data} v(clk) v(inp_s) v(inn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 + v(vdd) v(vrefp) v(vrefn) v(vcm) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(xip.sel0) v(xip.dis)
-rusage traniter tranpoints trancuriters
+rusage all
 quit
 .endc
 .end
@@ -124,6 +130,7 @@ def build_deck(folder, env, title, test_mode, clocks, steps):
         title=title, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], extra=extra,
         root=ROOT, amplitude=AMPLITUDE, fin=TONE_BIN / (CLOCKS * PERIOD), clk_delay=clk_delay,
         high=PERIOD / 2 - 100e-12, period=PERIOD, test_pwl=test_pwl, reltol=steps["reltol"],
+        ramp=f"{RAMP:.4e}", reset=f"{RESET_RELEASE:.4e}", reset_end=f"{RESET_RELEASE + 0.2e-9:.4e}",
         tstop=clocks * PERIOD + clk_delay + 2e-9, data=f"{tag}.txt",
     )
     path = folder / f"{tag}.sp"
@@ -207,6 +214,7 @@ def main():
         np.savetxt(folder / (deck.stem + "_samples.txt"), np.column_stack([codes, inputs]),
                    fmt=["%d", "%.6e"], header="code input_diff_v")
         points, iterations = transient_statistics(deck.with_suffix(".log"))
+        rejected, load_share = solver_profile(deck.with_suffix(".log"))
         tag = "test_mode_" if test_mode else ""
         if test_mode:
             late = data["time"] > steps["clk_delay"] + TEST_CLOCK * PERIOD
@@ -229,6 +237,8 @@ def main():
         print(f"{tag}cpu_s_per_clock = {cpu / clocks:.2f}")
         print(f"{tag}points_per_clock = {points / clocks:.1f}")
         print(f"{tag}iterations_per_point = {iterations / points:.2f}")
+        print(f"{tag}rejected_per_clock = {rejected / clocks:.1f}")
+        print(f"{tag}device_load_share = {load_share:.3f}")
 
 
 if __name__ == "__main__":

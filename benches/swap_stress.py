@@ -49,7 +49,8 @@ def test_pwl(frozen):
 
 def reset_pwl():
     low, high = phase2_instant(RESET), phase2_instant(RESET + RESET_CLOCKS)
-    points = [(0, 0), (120e-9, 0), (120.2e-9, 1), (low, 1), (low + 2e-10, 0), (high, 0),
+    release = modulator.RESET_RELEASE
+    points = [(0, 0), (release, 0), (release + 2e-10, 1), (low, 1), (low + 2e-10, 0), (high, 0),
               (high + 2e-10, 1)]
     return "pwl(" + " ".join(f"{t:.5e} {'{vdd}' if v else 0}" for t, v in points) + ")"
 

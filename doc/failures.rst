@@ -334,6 +334,46 @@ decision-dependent kickback onto vmeas is the likely cause of the dead band (mea
 tt sample 2 showed one level (398.5 to 398.9 mV). The windows must hold the first 1 of every unit, and the dead
 band must be found in meas_cmp. ``ratio`` and ``spare_count`` stay open.
 
+Stop in the supply ramp at meas_cmp's output latch
+--------------------------------------------------
+
+From a fresh clone both tt decks of the whole circuit stopped at 56.0068 ns, with VDD near
+0.66 V in its ramp, with ``timestep too small`` and ``cause unrecorded``, the same on every rerun.
+Under the floating-point trap (``make trap``, benches/fptrap.c) the first NaN came from the PSP
+model of ``xunit_ns.xmgp`` in the step to 56.84 ns, handed an iterate with its bulk (VDD) at
+1,227 V. The trap's watch of the iterates before it showed every node within the supply until
+one Newton step put meas_cmp's latch node Q at 157 V, the next put its NAND at 56 V and a DAC
+switch at -4.8 kV. Just before the stop Q and QN sat at 0.34 and 0.47 V with VDD at 0.655 V: the
+NAND hold latch behind the StrongARM was powering up balanced. A latch at its balance point
+regenerates with a time constant that grows as the supply falls, and when the time step comes
+near that time constant the Newton matrix is nearly singular, so one step throws the iterate
+far off, and the PSP model, which has no limiting of its own, returns NaN.
+
+The hold latch's second gate is now a NAND with an inverted input driven by DIS (sg13g2_nand3b_1),
+so while DIS is high (normal mode and every discharge, and throughout the power-up) QN is held
+high and Q follows QA alone: the latch has no loop until a count begins. The sequencer reads
+meas_cmp only while counting, so nothing it sees changes. The 100-clock tt run then went through
+both decks (0.0913 % FS tracking, the same with TEST_EN raised, 3.0 mW; 20.8 CPU-s a clock with
+other runs on the machine, schematic blocks with the extracted array).
+
+Power-up resolving all at once under another step sequence
+-----------------------------------------------------------
+
+With the hold latch fixed, the same decks under a perturbed step sequence (``make steps``: reltol
+1.5e-3 in place of 2e-3, the clock 0.3 ns later) stopped in the supply ramp again, at 49.4 ns at
+tt and 64.7 ns at ss_cold. The trap named other devices each time (a level shifter's hv PMOS at
+tt, meas_cmp's bias diode at ss_cold), and its watch showed the first iterates off the supply on
+the spare's select latch and level shifter, the isolation gates of the spare units and spare_mux's
+select decoders. A probe of those nodes showed why: up to about 0.5 V of a 100 ns ramp the
+logic's subthreshold currents could not follow the supply (about 60 nA is needed to move a 5 fF
+node at 12 mV/ns), so every gate output, phase and latch node sat near mid-supply, set by
+coupling, and near 0.55 V they all resolved within about a nanosecond. With that many nodes
+regenerating in one step the Newton matrix is nearly singular.
+
+Supply and references now ramp over 1 us, RST_N is released 20 ns after the ramp and the clock
+starts 51 ns after it. Over the first 1.25 us both step sequences then ran through at all four
+corners (2,088 to 2,302 time points, about 7,900 Newton iterations at tt, some four clocks' worth).
+
 Top-plate switch leakage at ff_hot
 ----------------------------------
 
