@@ -178,3 +178,23 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
      - A wide-swing cascode mirror with its cascode gate from its own bias branch.
      - isrc deck (project row ``isrc``) at ss_cold prints the output current's change from 0 to
        0.45 V.
+   * - R15
+     - From a fresh clone ``make`` stopped for want of the array's GDS, and with the layout built
+       both tt decks stopped at 56.0 ns in the supply ramp with ``timestep too small``, the same
+       on every rerun, while other step sequences passed.
+     - blocker
+     - ``make`` builds the layout it simulates. The stop was traced with the floating-point trap
+       (``make trap``) to meas_cmp's hold latch powering up balanced; the latch is opened by DIS.
+       A second stop under a perturbed step sequence was the whole logic resolving at once near
+       0.55 V of a 100 ns ramp; the supply now ramps over 1 us.
+     - ``make`` from a fresh clone; ``make steps`` runs every corner's whole circuit for 100
+       clocks under a second step sequence (reltol 1.5e-3, clock 0.3 ns later).
+   * - R16
+     - A clock of the whole circuit costs about 21 CPU-s under load, 80 % of it device
+       evaluation, and CI ran 103 to 115 of its 120 minutes.
+     - blocker
+     - KLU in the whole-circuit run. A lean unit drive and Schmitt triggers after clkgen's delay
+       nodes were built and measured (doc/failures.rst).
+     - The modulator bench prints cpu_s_per_clock, points, iterations, rejected points and the
+       device-load share; .ci/run prints its wall time. The 9.4 CPU-s budget is not met
+       (*open*).

@@ -374,6 +374,19 @@ Supply and references now ramp over 1 us, RST_N is released 20 ns after the ramp
 starts 51 ns after it. Over the first 1.25 us both step sequences then ran through at all four
 corners (2,088 to 2,302 time points, about 7,900 Newton iterations at tt, some four clocks' worth).
 
+Schmitt triggers after clkgen's delay nodes
+-------------------------------------------
+
+Each of clkgen's four RC delay nodes was followed by a six-transistor Schmitt trigger (about
+230 mV of hysteresis) in place of its single inverter, with the resistors shortened to keep the
+gaps, to give the phases sharper edges and fewer time points. clkgen's own deck at the whole
+circuit's settings took 3.7 % fewer time points but 12 % more Newton iterations, and the whole
+circuit at tt (40 clocks after a 1 us ramp, schematic blocks with the extracted array) stopped at
+1.628 us, in its eleventh clock. The trap's watch put the first iterate off the supply at the gap
+trigger's feedback device (-622 V), then on P2B's driver: a Schmitt trigger regenerates at every
+switching, and the regeneration met a time step near its own time constant as the flash latches
+do. The single inverters stay, and clkgen is unchanged.
+
 Top-plate switch leakage at ff_hot
 ----------------------------------
 
