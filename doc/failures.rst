@@ -387,6 +387,30 @@ trigger's feedback device (-622 V), then on P2B's driver: a Schmitt trigger rege
 switching, and the regeneration met a time step near its own time constant as the flash latches
 do. The single inverters stay, and clkgen is unchanged.
 
+Cost of a clock
+---------------
+
+Device evaluation takes about 90 % of a clock's CPU with KLU (712 of 794 s on a 40-clock tt run
+after the 1 us ramp, with other runs on the machine), so the cost follows the Newton iterations
+times the number of MOS. Four changes were measured on that 40-clock deck or on 100-clock runs:
+
+1. KLU in place of the default solver: the same steps and iterations at 0.874 of the CPU. Kept.
+2. A 2.5 ns step limit after the power-up: 9,523 time points and 38,087 iterations against 10,784
+   and 41,406 with 1 ns, 11 % less CPU. An earlier sign-off run on that limit stopped both tt
+   decks at latch edges (clocks 78 and 240), so the limit stays at 1 ns. itl4 = 25 changed
+   nothing: the rejected points (about a fifth) are truncation-error rejections.
+3. Schematic-level Schmitt triggers in clkgen (above): more iterations and a stop.
+4. One lean drive a unit: a 20-MOS cell holding the select latch (pass gate open while P2 is low,
+   inverter and long keeper), three-MOS NAND drivers on a shared footer and the two inverters,
+   with DB made once per code bit and a 41-MOS spare selector in place of spare_mux. The DAC cells
+   fell from 876 to 672 MOS and the whole circuit from 1,566 to 1,362, and settle (14.4 / 16.1 ns
+   at ss_cold / ss_hot), leak (3.611 %), ota_loop (66.3 / 59.4 deg at ff_hot) and psrr held. A
+   100-clock tt run under the perturbed step sequence and the 100 ns ramp cost 21.0 CPU-s a clock
+   at 288 time points a clock, no less than before, and with the 1 us ramp the circuit stopped at
+   430 ns in the power-up, on the StrongARM and NOR latch of flash comparator 0 resolving as the
+   supply passed 0.5 V. It is not adopted. The flash comparators' output latches have no defined
+   power-up state, and a change of step sequence can bring the same stop to the adopted circuit.
+
 Top-plate switch leakage at ff_hot
 ----------------------------------
 
