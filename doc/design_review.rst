@@ -188,7 +188,9 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
        A second stop under a perturbed step sequence was the whole logic resolving at once near
        0.55 V of a 100 ns ramp; the supply now ramps over 1 us.
      - ``make`` from a fresh clone; ``make steps`` runs every corner's whole circuit for 100
-       clocks under a second step sequence (reltol 1.5e-3, clock 0.3 ns later).
+       clocks under a second step sequence (reltol 1.5e-3, clock 0.3 ns later), and all five
+       decks completed. The sign-off run's ss_hot deck stopped at a flash latch edge at clock 52
+       (*open*, doc/failures.rst).
    * - R16
      - A clock of the whole circuit costs about 21 CPU-s under load, 80 % of it device
        evaluation, and CI ran 103 to 115 of its 120 minutes.
@@ -196,5 +198,5 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
      - KLU in the whole-circuit run. A lean unit drive and Schmitt triggers after clkgen's delay
        nodes were built and measured (doc/failures.rst).
      - The modulator bench prints cpu_s_per_clock, points, iterations, rejected points and the
-       device-load share; .ci/run prints its wall time. The 9.4 CPU-s budget is not met
-       (*open*).
+       device-load share; .ci/run prints its wall time. In the last whole run a clock cost 18.0 to
+       19.3 CPU-s and CI took 5,953 s, against 9.4 CPU-s and 60 minutes (*open*).

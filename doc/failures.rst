@@ -374,6 +374,21 @@ Supply and references now ramp over 1 us, RST_N is released 20 ns after the ramp
 starts 51 ns after it. Over the first 1.25 us both step sequences then ran through at all four
 corners (2,088 to 2,302 time points, about 7,900 Newton iterations at tt, some four clocks' worth).
 
+Stop at a flash latch edge at ss_hot
+------------------------------------
+
+With the 1 us ramp, KLU and the 1 ns step limit, the ss_hot deck of the whole sign-off run stopped
+at 3.67725 us, at the falling CLK edge of clock 52, with ``timestep too small``. Under the trap
+(``make trap``) the same deck reached 3.67737 us, about 1.4 ns after CLK fell: the
+solver had taken steps of 10 to 120 ps with four to ten Newton rounds each, every iterate within
+the supply, and the first iterate of the step to 3.677369 us put flash comparator 4's NOR hold
+latch input at 11 kV and its StrongARM's reset node at -14 kV. The NaN followed in guard_drive's
+input device. This is the regeneration of a latch deciding on a small input, at the slow corner
+where it is slowest, meeting a step near its own time constant. Earlier runs stopped at latch edges
+in the same way (clocks 78 and 240 at tt). The cause is not removed yet: the flash latches need a
+decision the solver can follow at any step, or the run a bound on the step across each latch edge.
+track at ss_hot stays open.
+
 Schmitt triggers after clkgen's delay nodes
 -------------------------------------------
 
@@ -400,16 +415,18 @@ times the number of MOS. Four changes were measured on that 40-clock deck or on 
    decks at latch edges (clocks 78 and 240), so the limit stays at 1 ns. itl4 = 25 changed
    nothing: the rejected points (about a fifth) are truncation-error rejections.
 3. Schematic-level Schmitt triggers in clkgen (above): more iterations and a stop.
-4. One lean drive a unit: a 20-MOS cell holding the select latch (pass gate open while P2 is low,
-   inverter and long keeper), three-MOS NAND drivers on a shared footer and the two inverters,
-   with DB made once per code bit and a 41-MOS spare selector in place of spare_mux. The DAC cells
-   fell from 876 to 672 MOS and the whole circuit from 1,566 to 1,362, and settle (14.4 / 16.1 ns
-   at ss_cold / ss_hot), leak (3.611 %), ota_loop (66.3 / 59.4 deg at ff_hot) and psrr held. A
-   100-clock tt run under the perturbed step sequence and the 100 ns ramp cost 21.0 CPU-s a clock
-   at 288 time points a clock, no less than before, and with the 1 us ramp the circuit stopped at
-   430 ns in the power-up, on the StrongARM and NOR latch of flash comparator 0 resolving as the
-   supply passed 0.5 V. It is not adopted. The flash comparators' output latches have no defined
-   power-up state, and a change of step sequence can bring the same stop to the adopted circuit.
+4. One lean drive a unit: a 20-MOS cell holding the select latch (pass gate open while P2 is
+   low, inverter and long keeper), three-MOS NAND drivers on a shared footer and the two
+   inverters, with DB made once per code bit and a 41-MOS spare selector in place of spare_mux.
+   The DAC cells fell from 876 to 672 MOS and the whole circuit from 1,566 to 1,362, and settle
+   (14.4 / 16.1 ns at ss_cold / ss_hot), leak (3.611 %), ota_loop (66.3 / 59.4 deg at ff_hot)
+   and psrr held. A 100-clock tt run under the perturbed step sequence and the 100 ns ramp cost
+   21.0 CPU-s a clock at 288 time points a clock, against 21.8 CPU-s and 301 points for the
+   adopted circuit under the same sequence after the 1 us ramp (``make steps``), and with the 1
+   us ramp the circuit stopped at 430 ns in the power-up, on the StrongARM and NOR latch of
+   flash comparator 0 resolving as the supply passed 0.5 V. It is not adopted. The flash
+   comparators' output latches have no defined power-up state, and a change of step sequence can
+   bring the same stop to the adopted circuit.
 
 Top-plate switch leakage at ff_hot
 ----------------------------------

@@ -28,47 +28,52 @@ stays on chip and the pins carry only the recharge.
 
 ## Results
 
-The figures come from the last whole `signoff run` (`.ci/run` on a fresh clone of commit 69adf5b,
-with other runs on the machine beside it). The DAC array is the extracted layout in every bench;
-the other blocks are schematics. Rows whose figures come from another command name it.
+The figures come from the last whole `signoff run` (`.ci/run` on a fresh clone of commit 5ca6e72,
+with the five decks of `make steps` at lower priority and one traced deck beside it). The DAC array
+is the extracted layout in every bench; the other blocks are schematics. Rows whose figures come
+from another command name it.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| track: tracking error, % FS rms | at most 3 | deck stopped | 0.107 | 0.073 | 0.048 |
-| main_tt: the same with TEST_EN raised at clock 64 | at most 3 | deck stopped | | | |
-| power, mW | at most 4.8 | deck stopped | (2.30) | (2.42) | (4.05) |
-| VDD at the latch edges after clock 40: level, and largest dip in the 2 ns after | printed | | 1.0788 V, 1.49 mV | 1.0787 V, 1.63 mV | 1.3182 V, 2.89 mV |
+| track: tracking error, % FS rms | at most 3 | 0.0753 | 0.139 | deck stopped | 0.0406 |
+| main_tt: the same with TEST_EN raised at clock 64 | at most 3 | 0.0753 | | | |
+| power, mW | at most 4.8 | 3.00 | (2.30) | | (4.05) |
+| VDD at the latch edges after clock 40: level, and largest dip in the 2 ns after | printed | 1.1985 V, 2.19 mV | 1.0788 V, 1.48 mV | | 1.3182 V, 2.88 mV |
 | psrr: worst of 10 mismatch samples, dB | at least 40 (stretch 50) | met | met | 56.6 | met |
-| settle, ns | at most 20 | | | 16.2 (worst) | 11.8 (least) |
-| dm_stability / cm_stability, deg (`signoff sim ota_loop`) | at least 45 | 70.5 / 64.3 | 72.9 / 67.3 | 72.9 / 63.5 | 66.3 / 59.4 |
-| startup: clocks to 5 % of VBOOST | at most 100 | | 21 (worst) | | 12 (least) |
+| settle, ns | at most 20 | 13.0 | 15.2 | 16.2 (worst) | 11.8 (least) |
+| dm_stability / cm_stability, deg | at least 45 | 70.5 / 64.3 | 72.9 / 67.3 | 72.9 / 63.5 | 66.3 / 59.4 |
+| startup: clocks to 5 % of VBOOST | at most 100 | 14 | 21 (worst) | 19 | 12 (least) |
 | leak (project row), % of 2 nA | at most 5 | | | | 3.61 |
 | isrc (project row): current change from 0 to 0.45 V, % | at most 1 | | 0.0044 | | |
-| ratio, %: worst counted unit, samples 1, 2, 3 | at most 0.4 | 0.900, 0.699, no figure | 0.137, 0.069, 0.102 | 0.171, 0.103, 0.089 | 0.699, 0.040, 0.126 |
-| spare_count, P / N, samples 1, 2, 3 | 800 to 1300 | 1109 / 1099, 1090 / 1089, no figure | 1203 / 1203, 1182 / 1181, 1196 / 1196 | 1200 / 1199, 1180 / 1179, 1198 / 1198 | 997 / 997, 985 / 984, 1008 / 1008 |
+| ratio, %: worst counted unit, samples 1, 2, 3 | at most 0.4 | 0.768, 0.529, 0.193 | 0.159, 0.140, 0.136 | 0.155, 0.144, 0.139 | 0.389, 0.094, 0.515 |
+| spare_count, P / N, samples 1, 2, 3 | 800 to 1300 | 1105 / 1104, 1071 / 1072, 1094 / 1095 | 1197 / 1199, 1161 / 1162, 1184 / 1183 | 1197 / 1199, 1167 / 1168, 1190 / 1189 | 996 / 1002, 976 / 978, 989 / 988 |
 | top_match (signoff/dac_array.toml), % | at most 0.025 | met | met | | met |
 | agree, sndr, sfdr | | model not built | | | |
 
 Power in brackets is printed at corners where the specification gives no power row.
 
-In that run both tt decks of the whole circuit stopped on the time step (clocks 78 and 240), under
-a 2.5 ns step limit and the KLU solver that 100-clock comparisons had passed. The bench is back on
-the 1 ns limit and the default solver, with which every corner had run its 256 clocks in the run
-before (tt: track 0.080 %, main_tt 0.080 % with P0 swapped for the spare from clock 67, power 2.98
-mW). The three rows stand open until a whole run shows them again. ota_loop at ff_hot did not
-finish inside its 5-minute limit under that run's load; alone it meets both margins, and the limit
-is now 15 minutes.
+The whole circuit powers up over 1 us and runs on gear with KLU and a 1 ns step limit. In that
+run the ss_hot deck stopped on the time step at the latch edge of clock 52: flash comparator 4
+regenerated on a small input while the solver took a step near its own time constant, and the
+MOS model was handed an iterate kilovolts off the supply (traced with `make trap`,
+doc/failures.rst). track stands open for that corner. In the run before, on a 100 ns ramp, ss_hot
+had tracked at 0.073 %.
 
-The slow-cold tracking error of the previous runs (2.90 %) was a signal-transfer gain of 0.86,
+`make steps` ran every corner's whole circuit for 100 clocks under the second step sequence
+(reltol 1.5e-3, the clock 0.3 ns later) beside that run, and all five decks completed: track
+0.0237 / 0.179 / 0.0752 / 0.108 % at tt / ss_cold / ss_hot / ff_hot, main_tt 0.0237 % at tt,
+power 3.00 mW at tt, at 287 to 301 time points and 20.4 to 22.3 CPU-s a clock.
+
+The slow-cold tracking error of earlier runs (2.90 %) was a signal-transfer gain of 0.86,
 because the inner node of each DAC unit reached VCM through too narrow a switch at ss_cold (see
-doc/failures.rst). With that switch widened ss_cold tracks at 0.107 % on the extracted array.
+doc/failures.rst). With that switch widened ss_cold tracks at 0.139 % on the extracted array.
 
-On the extracted array the charge path meets ratio and spare_count at every ss_cold and ss_hot
-sample and at two ff_hot samples. At tt and at ff_hot sample 1 units read up to 0.90 % off,
-because on the extracted node meas_cmp reads 1 first near 402.7 mV, falls back to 0 for about
-ten clocks and reads 1 again from about 406.2 mV on. A window that misses the first 1 counts about
-10 high, while the sequencer stops at the first 1. The windows must hold every unit's first 1, and
-the dead band must be found in meas_cmp (doc/failures.rst).
+On the extracted array spare_count is met in every run, and ratio at every ss_cold and ss_hot
+sample, at tt sample 3 and at ff_hot samples 1 and 2. At tt samples 1 and 2 and ff_hot sample 3
+units read up to 0.77 % off, because on the extracted node meas_cmp reads 1 first, falls back to
+0 for about ten clocks and reads 1 again a few millivolts higher. A window that misses the first
+1 counts about 10 high, while the sequencer stops at the first 1. The windows must hold every
+unit's first 1, and the dead band must be found in meas_cmp (doc/failures.rst).
 
 `make crossings` ran every block deck at three crossings outside the sign-off corners
 (build/crossings.txt, schematic). Every row is met: at fast and hot with the low supply psrr 117
@@ -90,23 +95,30 @@ finished a run yet.
 
 | bench | budget | measured in the last whole run |
 |---|---|---|
-| modulator, 256 clocks | 40 CPU-min a run under CI load (9.4 s a clock) | 4,455 to 4,773 CPU-s a run at ss_cold, ss_hot and ff_hot (17.4 to 18.6 s a clock, 233 to 236 time points a clock, on gear with the 2.5 ns limit since withdrawn); 5,387 to 5,595 CPU-s with the 1 ns limit in the run before |
-| meas | 10 CPU-min a run | 912 to 1,760 s |
-| whole `.ci/run` on 8 cores | 60 min | 6,196 s (103 min), with other runs on the machine beside it |
+| modulator, 256 clocks | 40 CPU-min a run under CI load (9.4 s a clock) | 4,607 to 4,949 CPU-s a run at tt (both decks), ss_cold and ff_hot: 18.0 to 19.3 s a clock, 246 to 253 time points and 53 to 58 rejected points a clock, 3.8 to 4.1 Newton iterations a point, 89 % of the time in device evaluation |
+| meas | 10 CPU-min a run | 883 to 1,680 s |
+| whole `.ci/run` on 8 cores | 60 min | 5,953 s (99 min) |
 
-The budgets are not met. The whole circuit's cost is set by device evaluations (about 84 % of the
-time), and the step count after each clock edge.
+The budgets are not met. Device evaluation takes 89 % of a clock's CPU, about 10 us a MOS a Newton
+iteration, so the cost follows the iterations a clock times the MOS. KLU is in use. A 2.5 ns step
+limit after the power-up saves 11 % but has stopped runs at latch edges, Schmitt triggers after
+clkgen's delay nodes added iterations and stopped at clock 11, and a lean drive a unit cut the MOS
+by 13 % for about 4 % less CPU a clock on runs that differ in their ramp, and stopped in the
+power-up of its own step sequence (doc/failures.rst, "Cost of a clock"). The modulator row
+in `signoff/pending` keeps the best figure.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem cells, compiles the sequencer and runs the whole circuit at typical |
+| `make` | netlists the xschem cells, compiles the sequencer, draws the array and runs the whole circuit at typical |
 | `make check` | runs the pytest suite and `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs every block deck at three crossings of the ranges outside the sign-off corners and writes `build/crossings.txt` |
 | `make meas-sweep` | counts all 16 units at every corner and mismatch sample, and one unit with the clock running through its whole ramp against its gated count; results in `build/meas_sweep.txt` |
 | `make layout` | draws the DAC array from `layout/dac_array.tcl` in Magic and writes `build/layout/dac_array.gds` |
 | `make layout-plot` | renders the array's GDS to `doc/dac_array_layout.png` with KLayout |
+| `make steps` | runs the whole circuit at every corner for 100 clocks under a second step sequence (reltol 1.5e-3, the clock 0.3 ns later) and writes `build/steps.txt` |
+| `make trap DECK=path/deck.sp` | reruns one ngspice deck under a floating-point trap (`benches/fptrap.c`) that names the device whose model first computes an invalid operation, with its terminal voltages; `FPTRAP_WATCH=T` also prints the largest terminal voltage of every Newton round from time T |
 | `make swap-stress` | runs the whole circuit at tt, ss_cold and ff_hot with the spare swapped in and out (two unit returns, an abort in a count, RST_N in phase 2) beside the same run with frozen selects; results in `build/swap_stress.txt` |
 
 Both need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with the XSPICE code models and
@@ -131,6 +143,14 @@ that everything that failed is on the pending list.
 | VREF_MEAS | in | 0.4 V | measurement threshold |
 | CNT_SDO, CNT_VALID | out | CMOS | count bits, MSB first, and their strobe |
 | TEST_DONE | out | CMOS | all sixteen counts sent |
+
+## Power-up
+
+The whole-circuit bench ramps VDD and the three references together over 1 us, releases RST_N
+20 ns after the ramp and starts CLK 51 ns after it. While DIS is high, in normal mode and during
+every discharge, meas_cmp's hold latch is open and follows its StrongARM, so it never powers up
+balanced. The flash comparators' output latches have no reset, and the first codes after
+power-up are arbitrary, so level checks and figures start after clock 40.
 
 ## Test mode
 
