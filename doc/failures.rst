@@ -392,15 +392,16 @@ track at ss_hot stays open.
 Schmitt triggers after clkgen's delay nodes
 -------------------------------------------
 
-Each of clkgen's four RC delay nodes was followed by a six-transistor Schmitt trigger (about
-230 mV of hysteresis) in place of its single inverter, with the resistors shortened to keep the
-gaps, to give the phases sharper edges and fewer time points. clkgen's own deck at the whole
-circuit's settings took 3.7 % fewer time points but 12 % more Newton iterations, and the whole
-circuit at tt (40 clocks after a 1 us ramp, schematic blocks with the extracted array) stopped at
-1.628 us, in its eleventh clock. The trap's watch put the first iterate off the supply at the gap
-trigger's feedback device (-622 V), then on P2B's driver: a Schmitt trigger regenerates at every
-switching, and the regeneration met a time step near its own time constant as the flash latches
-do. The single inverters stay, and clkgen is unchanged.
+Each of clkgen's four RC delay nodes was followed by a six-transistor Schmitt trigger (about 230 mV
+of hysteresis) in place of its single inverter, with the resistors shortened to keep the gaps, to
+give the phases sharper edges and fewer time points. With the old resistors the gaps grew (1.46 ns
+at ff_hot, 2.89 ns at ss_cold), because the trigger's levels sit away from mid-supply. clkgen's own
+deck at the whole circuit's settings took 3.7 % fewer time points but 12 % more Newton iterations,
+and the whole circuit at tt (40 clocks after a 1 us ramp, schematic blocks with the extracted
+array) stopped at 1.628 us, in its eleventh clock. The trap's watch put the first iterate off the
+supply at the gap trigger's feedback device (-622 V), then on P2B's driver: a Schmitt trigger
+regenerates at every switching, and the regeneration met a time step near its own time constant as
+the flash latches do. The single inverters stay, and clkgen is unchanged.
 
 Cost of a clock
 ---------------
@@ -426,7 +427,9 @@ times the number of MOS. Four changes were measured on that 40-clock deck or on 
    us ramp the circuit stopped at 430 ns in the power-up, on the StrongARM and NOR latch of
    flash comparator 0 resolving as the supply passed 0.5 V. It is not adopted. The flash
    comparators' output latches have no defined power-up state, and a change of step sequence can
-   bring the same stop to the adopted circuit.
+   bring the same stop to the adopted circuit. Its first spare selector fed the spare's latch from a
+   seven-high PMOS stack that could not overdrive the keeper at ss_cold (the latch node stuck at
+   0.45 V); two restoring inverters and 2 um keepers mended it.
 
 Top-plate switch leakage at ff_hot
 ----------------------------------
