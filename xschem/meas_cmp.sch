@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 2440 -80 0 0 {name=l92 lab=QN}
 C {devices/lab_pin.sym} 2560 -100 0 1 {name=l93 lab=Q}
 T {hold latch, set by qa} 2440 -50 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand3b_1.sym} 2500 100 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {devices/lab_pin.sym} 2440 60 0 0 {name=l98 lab=DIS}
+C {devices/lab_pin.sym} 2440 60 0 0 {name=l99 lab=DIS}
 C {devices/lab_pin.sym} 2440 100 0 0 {name=l94 lab=QB}
 C {devices/lab_pin.sym} 2440 140 0 0 {name=l95 lab=Q}
 C {devices/lab_pin.sym} 2560 100 0 1 {name=l96 lab=QN}
