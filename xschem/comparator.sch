@@ -97,25 +97,25 @@ C {devices/lab_pin.sym} 1420 -530 0 1 {name=l78 lab=sa_tail}
 C {devices/lab_pin.sym} 1420 -500 0 1 {name=l79 lab=VDD}
 C {devices/lab_pin.sym} 1420 -470 0 1 {name=l80 lab=fn}
 T {input pair: wide for speed, offset / preamp gain} 1440 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -350 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -350 0 0 {name=MP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -350 0 0 {name=l45 lab=sn}
 C {devices/lab_pin.sym} 1220 -380 0 1 {name=l46 lab=fp}
 C {devices/lab_pin.sym} 1220 -350 0 1 {name=l47 lab=VDD}
 C {devices/lab_pin.sym} 1220 -320 0 1 {name=l48 lab=sp}
-T {regeneration: small, sp and sn load} 1240 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -350 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {regeneration: 2x the first cut, 78 ps time constant at ss_hot} 1240 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -350 0 0 {name=MP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -350 0 0 {name=l49 lab=sp}
 C {devices/lab_pin.sym} 1420 -380 0 1 {name=l50 lab=fn}
 C {devices/lab_pin.sym} 1420 -350 0 1 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 1420 -320 0 1 {name=l52 lab=sn}
-T {regeneration: small, sp and sn load} 1440 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MN1 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {regeneration: 2x the first cut, 78 ps time constant at ss_hot} 1440 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l57 lab=sn}
 C {devices/lab_pin.sym} 1220 -230 0 1 {name=l58 lab=sp}
 C {devices/lab_pin.sym} 1220 -200 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 1220 -170 0 1 {name=l60 lab=VSS}
 T {regeneration} 1240 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -200 0 0 {name=MN2 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -200 0 0 {name=MN2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l61 lab=sp}
 C {devices/lab_pin.sym} 1420 -230 0 1 {name=l62 lab=sn}
 C {devices/lab_pin.sym} 1420 -200 0 1 {name=l63 lab=VSS}
@@ -145,18 +145,26 @@ C {devices/lab_pin.sym} 1620 -380 0 1 {name=l70 lab=fn}
 C {devices/lab_pin.sym} 1620 -350 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 1620 -320 0 1 {name=l72 lab=VSS}
 T {reset} 1640 -410 0 0 0.2 0.2 {}
-T {set-reset latch and driver} 2000 -700 0 0 0.4 0.4 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2100 -600 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 2040 -620 0 0 {name=l85 lab=sn}
+T {buffers, set-reset latch and driver} 1800 -700 0 0 0.4 0.4 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1840 -600 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 1800 -600 0 0 {name=l95 lab=sn}
+C {devices/lab_pin.sym} 1880 -600 0 1 {name=l96 lab=snb}
+T {buffer: sags 0.12 v at most while sn and sp rise together} 1800 -660 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1840 -450 0 0 {name=x6 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 1800 -450 0 0 {name=l97 lab=sp}
+C {devices/lab_pin.sym} 1880 -450 0 1 {name=l98 lab=spb}
+T {equal to the sn buffer, so the regeneration nodes see one load} 1800 -510 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2100 -600 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 2040 -620 0 0 {name=l85 lab=snb}
 C {devices/lab_pin.sym} 2040 -580 0 0 {name=l86 lab=qb}
 C {devices/lab_pin.sym} 2160 -600 0 1 {name=l87 lab=q}
-T {holds the decision through reset} 2060 -660 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2100 -450 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 2040 -470 0 0 {name=l88 lab=sp}
+T {holds the decision through reset, apart from the regeneration nodes} 2060 -660 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2100 -450 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {devices/lab_pin.sym} 2040 -470 0 0 {name=l88 lab=spb}
 C {devices/lab_pin.sym} 2040 -430 0 0 {name=l89 lab=q}
 C {devices/lab_pin.sym} 2160 -450 0 1 {name=l90 lab=qb}
-T {same pin as x1 keeps sn and sp balanced} 2060 -510 0 0 0.2 0.2 {}
+T {same pin as x1 keeps snb and spb balanced} 2060 -510 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 2100 -300 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 2060 -300 0 0 {name=l91 lab=qb}
+C {devices/lab_pin.sym} 2060 -300 0 0 {name=l91 lab=q}
 C {devices/lab_pin.sym} 2140 -300 0 1 {name=l92 lab=OUT}
 T {drives dac logic and pin buffer} 2060 -360 0 0 0.2 0.2 {}
