@@ -93,6 +93,10 @@ let outs = vector(7) * 0
 let drop = vector(7) * 0
 let offs = vector(7) * 0
 let dec = vector(21) * 0
+let slow = vector(21) * 0
+let sag = vector(7) * 0
+let tau = vector(21) * 0
+let preamp_ua = 0
 let step = 0
 let k = 0
 let m = 0
@@ -131,11 +135,11 @@ if e > tap_err
   let tap_err = e
 end
 
-* trip points: bisection over +-25 mv around each threshold, one decision a step
+* trip points: bisection over +-25 mv around each threshold to 3 uv, one decision a step
 let lo = thr - 25m
 let hi = thr + 25m
 let step = 0
-while step < 11
+while step < 14
   let mid = (lo + hi) / 2
   let m = mid[0]
   alter vt0 dc = $&m
@@ -252,11 +256,54 @@ let share = 1 - (a1 - a0) / (b1 - b0)
 meas tran idd avg i(vdd) from=32n to=52n
 let preamp_ua = -idd / 7 * 1e6
 
+* regeneration time constant from the decision times at 1 mv and 100 uv beyond each trip point, since the kickback of a decision moves the input by tens of uv
+alter vodamp dc = 100u
+tran 50p 160n
+let k = 0
+foreach n 0 1 2 3 4 5 6
+  let d = -1
+  meas tran d trig v(lat) val=half rise=1 td=40n targ v(out$n) val=half rise=1 td=40n
+  let slow[k] = d
+  let d = -1
+  meas tran d trig v(lat) val=half rise=1 td=90n targ v(out$n) val=half fall=1 td=90n
+  let slow[k + 1] = d
+  let d = -1
+  meas tran d trig v(lat) val=half rise=1 td=140n targ v(out$n) val=half rise=1 td=140n
+  let slow[k + 2] = d
+  let k = k + 3
+end
+let k = 0
+while k < 21
+  if slow[k] <= dec[k]
+    let bad = 1
+  end
+  let k = k + 1
+end
+let tau = (slow - dec) / ln(10)
+
+* both buffers sag while the latch outputs rise together, most on a close decision; the hold latch must not see it
+let upper = (v(x0.spb) + v(x0.snb) + abs(v(x0.spb) - v(x0.snb))) / 2
+let sag[0] = v(vdd)[length(v(vdd)) - 1] - vecmin(upper)
+let upper = (v(x1.spb) + v(x1.snb) + abs(v(x1.spb) - v(x1.snb))) / 2
+let sag[1] = v(vdd)[length(v(vdd)) - 1] - vecmin(upper)
+let upper = (v(x2.spb) + v(x2.snb) + abs(v(x2.spb) - v(x2.snb))) / 2
+let sag[2] = v(vdd)[length(v(vdd)) - 1] - vecmin(upper)
+let upper = (v(x3.spb) + v(x3.snb) + abs(v(x3.spb) - v(x3.snb))) / 2
+let sag[3] = v(vdd)[length(v(vdd)) - 1] - vecmin(upper)
+let upper = (v(x4.spb) + v(x4.snb) + abs(v(x4.spb) - v(x4.snb))) / 2
+let sag[4] = v(vdd)[length(v(vdd)) - 1] - vecmin(upper)
+let upper = (v(x5.spb) + v(x5.snb) + abs(v(x5.spb) - v(x5.snb))) / 2
+let sag[5] = v(vdd)[length(v(vdd)) - 1] - vecmin(upper)
+let upper = (v(x6.spb) + v(x6.snb) + abs(v(x6.spb) - v(x6.snb))) / 2
+let sag[6] = v(vdd)[length(v(vdd)) - 1] - vecmin(upper)
+
 if bad = 0
   let offset_mv = offs[3] * 1e3
   let offset_max_mv = vecmax(abs(offs)) * 1e3
   let offset_rms_mv = sqrt(mean(offs * offs)) * 1e3
   let decision_ns = vecmax(dec) * 1e9
+  let regen_tau_ps = vecmax(tau) * 1e12
+  let buffer_sag_mv = vecmax(sag) * 1e3
   let kickback_mv = kick * 1e3
   let input_share_pct = share * 100
   let ladder_ua = lad_ua
@@ -265,6 +312,8 @@ if bad = 0
   echo "offset_max_mv = $&offset_max_mv"
   echo "offset_rms_mv = $&offset_rms_mv"
   echo "decision_ns = $&decision_ns"
+  echo "regen_tau_ps = $&regen_tau_ps"
+  echo "buffer_sag_mv = $&buffer_sag_mv"
   echo "kickback_mv = $&kickback_mv"
   echo "input_share_pct = $&input_share_pct"
   echo "preamp_ua = $&preamp_ua"
