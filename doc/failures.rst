@@ -385,10 +385,40 @@ the supply, and the first iterate of the step to 3.677369 us put flash comparato
 latch input at 11 kV and its StrongARM's reset node at -14 kV. The NaN followed in guard_drive's
 input device. This is the regeneration of a latch deciding on a small input, at the slow corner
 where it is slowest, meeting a step near its own time constant. Earlier runs stopped at latch edges
-in the same way (clocks 78 and 240 at tt). The cause is not removed yet: the flash latches need a
-decision the solver can follow at any step, or the run a bound on the step across each latch edge.
-track at ss_hot stays open.
+in the same way (clocks 78 and 240 at tt).
 
+A regenerating pair with capacitance C and net negative conductance g grows as exp(t/tau), tau =
+C/g. Second-order gear solves each step with the Jacobian 1.5 C/h - g for that mode, which
+vanishes at a step h of about 1.5 tau: there the linear step has no bounded answer, and PSP, which
+has no iterate limiting, is handed kilovolts. The truncation error lets the step grow past 1.5 tau
+whenever the latch's imbalance is a few millivolts or less, since the error scales with the
+imbalance, so every close decision sweeps the step through that value at least once, and a run of
+about 7,000 decisions meets a near-zero Jacobian now and then. Two things in the cell made it
+worse. The NOR hold latch hung directly on the StrongARM's outputs, so both of its inputs rose
+together to the common-mode peak of the decision (0.54 V at ss_hot) and it regenerated in the same
+moment as a second, coupled loop, and its state loaded sp and sn unequally (a systematic offset of
+-0.07 to -0.13 mV). The regeneration pair was small (0.7 and 1 um), so tau was 83 ps at ss_hot
+and 157 ps at ss_cold.
+
+The fix is in the comparator. sn and sp now drive two equal sg13g2_inv_1 buffers, which feed a
+NAND hold latch, so the hold latch sees either both inputs high (at most 71 mV of sag on the
+deck's decisions 100 uV beyond the trip point) or one clean falling edge, never a balanced pair; and the regeneration pair is
+twice as wide (1.5 and 2 um). The comparator deck (`signoff sim signoff/rocca_tally.toml
+comparator`, schematic, adopted cell against the previous one) gives:
+
+====================== ============== ============== ============== ==============
+figure, before / after tt             ss_cold        ss_hot         ff_hot
+====================== ============== ============== ============== ==============
+regen_tau_ps           31.3 / 26.1    156.9 / 124.2  82.7 / 69.0    25.7 / 21.5
+decision_ns            0.572 / 0.603  0.959 / 1.046  0.867 / 0.899  0.400 / 0.427
+offset_mv (middle)     -0.093 / 0.004 -0.071 / 0.001 -0.103 / 0.004 -0.132 / 0.004
+kickback_mv            0.061 / 0.115  0.028 / 0.060  0.025 / 0.057  0.104 / 0.163
+buffer_sag_mv (after)  49.5           32.6           65.8           71.0
+====================== ============== ============== ============== ==============
+
+Decision stays within the 1 ns of ss_hot. The kickback doubles with the wider pair but stays
+below 0.2 mV against 25 mV between thresholds. The hazard is made smaller and rarer, not removed
+in principle: a decision on a few microvolts still sweeps the step through 1.5 tau.
 Schmitt triggers after clkgen's delay nodes
 -------------------------------------------
 
