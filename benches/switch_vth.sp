@@ -36,13 +36,16 @@ rsel sel_src sel 100
 vlo lo 0 0
 
 * one charge path: unit p0 of an array with its guard, source and comparator input; the
-* other plates sit at vcm with their bottom plates at vss, as their units hold them
+* other plates sit at vcm with their bottom plates at vss, as their units hold them. The test
+* switch's threshold is shifted by a source in series with its gate, which names no device, so
+* the same deck runs on the schematic and the extracted array
 .subckt path vdd vss vcm vrefp vrefn vref sel lo dis tg p1 p1b p1e p1eb p2 p2b vmeas top
 iib vdd ibias {ibias}
 xbias vdd vss ibias ib_ota1 ib_ota2 ib_meas vbn_cmp bias
 xunit vdd vss vcm vrefp vrefn vcm vcm top bot lo sel p1 p1b p1e p1eb p2 p2b guard lift dac_unit
 xguard vdd vss vmeas vbn_cmp guard lift guard_drive
-xarray vss vmeas dis tg lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
+vshift tg gate dc 0
+xarray vss vmeas dis gate lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + top vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
 + bot vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss dac_array
 iiref iref vss {iref}
@@ -82,19 +85,21 @@ xls15 vdd vss vboost lo idle15 lshift
 set num_threads=1
 save v(vref) v(vboost) v(vmeas_m3) v(top_m3) v(tg_m3) v(vmeas_0) v(top_0) v(tg_0) v(vmeas_p3) v(top_p3) v(tg_p3)
 
-* threshold sigma from the kit's hv nmos mismatch, delvto_mm = 7 mV um over the root of the area
+* threshold sigma from the kit's hv nmos mismatch, delvto_mm = 7 mV um over the root of the
+* area of the drawn test switch, 0.3 by 1 um
 op
 set trip_level = "$&v(vref)"
-let width_um = 1e6 * @n.x0.xarray.xmtp0.nsg13_hv_nmos[w]
-let length_um = 1e6 * @n.x0.xarray.xmtp0.nsg13_hv_nmos[l]
+let width_um = 0.3
+let length_um = 1
 let sigma_mv = 7 / sqrt(width_um * length_um)
 let shift_m3_mv = -3 * sigma_mv
 let shift_p3_mv = 3 * sigma_mv
 print width_um length_um sigma_mv shift_m3_mv shift_p3_mv
+* a threshold higher by dv is the gate lower by dv
 let shift = shift_m3_mv / 1000
-alter @n.xm3.xarray.xmtp0.nsg13_hv_nmos[delvto] = $&shift
+alter v.xm3.vshift dc = $&shift
 let shift = shift_p3_mv / 1000
-alter @n.xp3.xarray.xmtp0.nsg13_hv_nmos[delvto] = $&shift
+alter v.xp3.vshift dc = $&shift
 
 tran 20n 90u 9u
 let lags = vector(3)

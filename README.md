@@ -81,11 +81,10 @@ dB, settle 12.8 ns, margins 68.8 / 63.1 deg, start-up 14 clocks, leak 3.52 %, is
 slow and cold with fast passives 109.9 dB, 12.0 ns, 68.7 / 57.0 deg, 21 clocks, 0.11 %, 0.0045 %;
 at fast and hot with slow passives 105.3 dB, 13.0 ns, 69.8 / 69.6 deg, 12 clocks, 3.61 %, 0.108 %.
 
-On the schematic array the test-switch deck (`signoff sim signoff/rocca_tally.toml switch_vth
---corner ss_cold`) shifts the switch threshold by -3, 0 and +3 sigma (12.8 mV for its 0.3/1 um) and
-reads the plate 0.034, 0.035 and 0.036 mV behind vmeas at the trip, against about 0.5 mV a count.
-The deck names a device of the schematic array and gives no figure on the extracted one
-(signoff/pending).
+The test-switch deck (`signoff sim signoff/rocca_tally.toml switch_vth --corner ss_cold`, extracted
+array) shifts the switch threshold by -3, 0 and +3 sigma (12.8 mV for its 0.3/1 um) through a source
+in series with its gate, and reads the plate 0.0323, 0.0334 and 0.0347 mV behind vmeas at the
+trip, against about 0.5 mV a count.
 
 clkgen keeps a 1.10 ns non-overlap gap and a 0.70 ns P1E lead at ff_hot, its smallest, and 2.02
 ns and 1.42 ns at ss_cold (`signoff sim clkgen`). Every row that is not met, and every part not
