@@ -25,8 +25,9 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
      - meas prints the plate's lag behind vmeas at each latch edge and 5 ns before it: 0.034 mV
        at tt, the switch drop at 2 nA, while meas_cmp kicks vmeas by 6.6 to 9.3 mV within each
        clock. The switch_vth deck at ss_cold shifts the switch threshold by -3, 0 and +3
-       sigma (12.8 mV for its 0.3/1 um) and reads a lag of 0.034, 0.035 and 0.036 mV at the
-       trip, a spread of 0.003 mV against about 0.5 mV a count.
+       sigma (12.8 mV for its 0.3/1 um) through a gate-series source and reads a lag of 0.0323,
+       0.0334 and 0.0347 mV at the trip on the extracted array, a spread of 0.0025 mV against
+       about 0.5 mV a count.
    * - R2
      - The measured unit's own lv NMOS top-plate switches leak 330 pA each into the charge node
        at ff_hot, a third of the charge current, and their spread gives 0.6 to 3 % ratio error.
