@@ -190,8 +190,13 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
        0.55 V of a 100 ns ramp; the supply now ramps over 1 us.
      - ``make`` from a fresh clone; ``make steps`` runs every corner's whole circuit for 100
        clocks under a second step sequence (reltol 1.5e-3, clock 0.3 ns later), and all five
-       decks completed. The sign-off run's ss_hot deck stopped at a flash latch edge at clock 52
-       (*open*, doc/failures.rst).
+       decks completed. A sign-off run's ss_hot deck stopped at a flash latch edge at clock 52: a
+       close decision swept the solver's step through 1.5 times the latch's time constant, where
+       gear's Jacobian for the regenerating mode vanishes. The flash comparator now feeds its hold
+       latch through equal buffers and has a regeneration pair twice as wide (comparator deck:
+       regen_tau_ps 69.0 at ss_hot against 82.7, buffer_sag_mv at most 71). With it the ss_hot
+       deck ran its 256 clocks (track 0.0604 %, ``signoff sim ... modulator --corner ss_hot``)
+       and ``make steps`` completed all five decks again (doc/failures.rst).
    * - R16
      - A clock of the whole circuit costs about 21 CPU-s under load, 80 % of it device
        evaluation, and CI ran 103 to 115 of its 120 minutes.
