@@ -420,7 +420,7 @@ Decision stays within the 1 ns of ss_hot. The kickback doubles with the wider pa
 below 0.2 mV against 25 mV between thresholds. With the new cell the ss_hot deck at the sign-off
 settings (``signoff sim signoff/rocca_tally.toml modulator --corner ss_hot``, extracted array) ran
 its 256 clocks and tracked at 0.0604 %, and ``make steps`` completed all five decks with the same
-track figures as before (0.0237 / 0.179 / 0.0752 / 0.108 %), so no code changed. The hazard is made
+track figures as before to the printed digits (0.0237 / 0.179 / 0.0752 / 0.108 %). The hazard is made
 smaller and rarer, not removed in principle: a decision on a few microvolts still sweeps the step
 through 1.5 tau.
 Schmitt triggers after clkgen's delay nodes
