@@ -168,3 +168,10 @@ C {sg13g2_stdcells/sg13g2_inv_2.sym} 2100 -300 0 0 {name=x3 VDD=VDD VSS=VSS pref
 C {devices/lab_pin.sym} 2060 -300 0 0 {name=l91 lab=q}
 C {devices/lab_pin.sym} 2140 -300 0 1 {name=l92 lab=OUT}
 T {drives dac logic and pin buffer} 2060 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 -600 0 0 {name=Cq model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -630 0 0 {name=l111 lab=q}
+C {devices/lab_pin.sym} 2300 -570 0 0 {name=l112 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2400 -600 0 0 {name=Cqb model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -630 0 0 {name=l113 lab=qb}
+C {devices/lab_pin.sym} 2400 -570 0 0 {name=l114 lab=VDD}
+T {power-on preset: q held low and qb carried up with vdd, so the hold latch never ramps up balanced while the strongarm evaluates with clk low} 2260 -680 0 0 0.2 0.2 {}
