@@ -423,6 +423,28 @@ its 256 clocks and tracked at 0.0604 %, and ``make steps`` completed all five de
 track figures as before to the printed digits (0.0237 / 0.179 / 0.0752 / 0.108 %). The hazard is made
 smaller and rarer, not removed in principle: a decision on a few microvolts still sweeps the step
 through 1.5 tau.
+Flash hold latch in the supply ramp at ss_cold
+----------------------------------------------
+
+The first sign-off run with the buffered flash latch stopped its ss_cold deck at 677.3 ns, in the
+1 us supply ramp at 0.73 V. The trap (``make trap``) showed the iterates leaving the supply at the
+NAND hold latch of flash comparator 0 and a kilovolt step one round later. While CLK is held low
+in the ramp, LAT is high, so every StrongARM evaluates on a near-zero input from the start of the
+ramp. A saved run to 677.2 ns showed sp and sn drifting apart only slowly (0.48 / 0.24 V), the
+buffers at mid-supply, and the hold latch balanced (q 0.400 V, qb 0.394 V) as VDD rose, so it
+resolved in the ramp on a step near its own time constant. The NOR latch before it had the same
+exposure, and the lean unit drive (above) stopped in the same way at 430 ns at tt.
+
+The hold latch now has a power-on preset: a 2 by 2 um MIM capacitor from q to VSS and one from qb
+to VDD. The same deck then held q at 0.11 V against qb at 0.27 V by 300 ns, resolved comparator 0
+before 677 ns and ran on into the clocking, and copies of the four ``make steps`` decks (reltol
+1.5e-3) cut at 1.3 us completed their power-up and first clocks. Because the StrongARM is isolated by the
+buffers, the preset adds no offset. It does slow the hold latch: decision_ns rises to 0.676 /
+1.178 / 1.030 / 0.472 ns at tt / ss_cold / ss_hot / ff_hot (comparator deck), 30 ps over the 1 ns
+planned at ss_hot. A single 1.2 um capacitor on qb alone, tried on copies of the comparator
+deck's netlist, gave 0.920 ns at ss_hot and 1.066 ns at ss_cold, and the failing ss_cold deck
+with it passed the ramp; it is the next step, once a whole run can be spent on it.
+
 Schmitt triggers after clkgen's delay nodes
 -------------------------------------------
 
