@@ -150,8 +150,10 @@ that everything that failed is on the pending list.
 The whole-circuit bench ramps VDD and the three references together over 1 us, releases RST_N
 20 ns after the ramp and starts CLK 51 ns after it. While DIS is high, in normal mode and during
 every discharge, meas_cmp's hold latch is open and follows its StrongARM, so it never powers up
-balanced. The flash comparators' output latches have no reset, and the first codes after
-power-up are arbitrary, so level checks and figures start after clock 40.
+balanced. While CLK is low LAT is high, so the flash StrongARMs evaluate through the ramp; their
+hold latches sit behind equal buffers and carry a power-on preset (a small MIM capacitor from q to
+VSS and one from qb to VDD), so none of them ramps up balanced. The first codes after power-up are
+still arbitrary, so level checks and figures start after clock 40.
 
 ## Test mode
 
