@@ -196,7 +196,9 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
        latch through equal buffers and has a regeneration pair twice as wide (comparator deck:
        regen_tau_ps 69.0 at ss_hot against 82.7, buffer_sag_mv at most 71). With it the ss_hot
        deck ran its 256 clocks (track 0.0604 %, ``signoff sim ... modulator --corner ss_hot``)
-       and ``make steps`` completed all five decks again (doc/failures.rst).
+       and ``make steps`` completed all five decks again. The next sign-off run stopped at
+       ss_cold in the supply ramp, on a hold latch that ramped up balanced while its StrongARM
+       evaluated with CLK low; the hold latch now has a power-on preset (doc/failures.rst).
    * - R16
      - A clock of the whole circuit costs about 21 CPU-s under load, 80 % of it device
        evaluation, and CI ran 103 to 115 of its 120 minutes.
