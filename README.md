@@ -28,17 +28,22 @@ stays on chip and the pins carry only the recharge.
 
 ## Results
 
-The figures come from the last whole `signoff run` (`.ci/run` on a fresh clone of commit 5ca6e72,
-with the five decks of `make steps` at lower priority and one traced deck beside it). The DAC array
-is the extracted layout in every bench; the other blocks are schematics. Rows whose figures come
-from another command name it.
+The block and charge-path rows come from the sign-off run of commit 5b10e24 (`.ci/run` on a
+fresh clone). That run was stopped after 4,513 s, once its ss_cold whole-circuit deck had stopped
+in the supply ramp (doc/failures.rst), to give the machine to the corrected flash comparator. Every
+bench it finished agrees to the printed digits with the run of 5ca6e72, which gives the rows it did
+not reach: dm_stability and cm_stability, startup at ss_cold, ss_hot and ff_hot, and ratio and
+spare_count at ff_hot samples 2 and 3. The whole-circuit rows (track, main_tt, power, VDD at the
+latch edges) come from `signoff sim signoff/rocca_tally.toml modulator --corner
+tt,ss_cold,ss_hot,ff_hot` on the final circuit (commit ab94a67). The DAC array is the extracted layout
+in every bench; the other blocks are schematics.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| track: tracking error, % FS rms | at most 3 | 0.0753 | 0.139 | deck stopped | 0.0406 |
+| track: tracking error, % FS rms | at most 3 | 0.0753 | 0.139 | 0.0732 | 0.0366 |
 | main_tt: the same with TEST_EN raised at clock 64 | at most 3 | 0.0753 | | | |
-| power, mW | at most 4.8 | 3.00 | (2.30) | | (4.05) |
-| VDD at the latch edges after clock 40: level, and largest dip in the 2 ns after | printed | 1.1985 V, 2.19 mV | 1.0788 V, 1.48 mV | | 1.3182 V, 2.88 mV |
+| power, mW | at most 4.8 | 3.00 | (2.30) | (2.42) | (4.06) |
+| VDD at the latch edges after clock 40: level, and largest dip in the 2 ns after | printed | 1.1985 V, 2.2 mV | 1.0788 V, 1.49 mV | 1.0787 V, 1.65 mV | 1.3182 V, 2.9 mV |
 | psrr: worst of 10 mismatch samples, dB | at least 40 (stretch 50) | met | met | 56.6 | met |
 | settle, ns | at most 20 | 13.0 | 15.2 | 16.2 (worst) | 11.8 (least) |
 | dm_stability / cm_stability, deg | at least 45 | 70.5 / 64.3 | 72.9 / 67.3 | 72.9 / 63.5 | 66.3 / 59.4 |
@@ -52,17 +57,24 @@ from another command name it.
 
 Power in brackets is printed at corners where the specification gives no power row.
 
-The whole circuit powers up over 1 us and runs on gear with KLU and a 1 ns step limit. In that
-run the ss_hot deck stopped on the time step at the latch edge of clock 52: flash comparator 4
-regenerated on a small input while the solver took a step near its own time constant, and the
-MOS model was handed an iterate kilovolts off the supply (traced with `make trap`,
-doc/failures.rst). track stands open for that corner. In the run before, on a 100 ns ramp, ss_hot
-had tracked at 0.073 %.
+The whole circuit powers up over 1 us and runs on gear with KLU and a 1 ns step limit. The run of
+5ca6e72 stopped its ss_hot deck at the latch edge of clock 52: flash comparator 4 regenerated on a
+small input while the solver's step passed about 1.5 times the latch's time constant, where gear's
+Jacobian for the regenerating mode vanishes and the MOS model, which has no iterate limiting, was
+handed kilovolts (traced with `make trap`, doc/failures.rst). The flash comparator now drives its
+hold latch through two equal buffers, has a regeneration pair twice as wide, and gives the hold
+latch a power-on preset. Its deck (`signoff sim signoff/rocca_tally.toml comparator`, schematic)
+prints regen_tau_ps 26.3 / 125.3 / 70.0 / 23.0 and decision_ns 0.676 / 1.178 / 1.030 / 0.472 at tt
+/ ss_cold / ss_hot / ff_hot, the middle comparator's offset 0.004 mV in place of about -0.1 mV, and
+kickback up to 0.16 mV. Decision at ss_hot is 30 ps over the 1 ns planned for it, because of the
+preset capacitors. With the final cell all four corners ran their 256 clocks in that run.
 
 `make steps` ran every corner's whole circuit for 100 clocks under the second step sequence
-(reltol 1.5e-3, the clock 0.3 ns later) beside that run, and all five decks completed: track
-0.0237 / 0.179 / 0.0752 / 0.108 % at tt / ss_cold / ss_hot / ff_hot, main_tt 0.0237 % at tt,
-power 3.00 mW at tt, at 287 to 301 time points and 20.4 to 22.3 CPU-s a clock.
+(reltol 1.5e-3, the clock 0.3 ns later) with the buffered latch before its preset, and all five
+decks completed: track 0.0237 / 0.179 / 0.0752 / 0.108 % at tt / ss_cold / ss_hot / ff_hot, main_tt
+0.0237 % at tt, power 3.00 mW at tt, at 282 to 305 time points and 18.6 to 21.3 CPU-s a clock. With
+the preset, copies of those decks were run only to 1.3 us, through the power-up and the first
+clocks, and completed.
 
 The slow-cold tracking error of earlier runs (2.90 %) was a signal-transfer gain of 0.86,
 because the inner node of each DAC unit reached VCM through too narrow a switch at ss_cold (see
@@ -96,9 +108,9 @@ finished a run yet.
 
 | bench | budget | measured in the last whole run |
 |---|---|---|
-| modulator, 256 clocks | 40 CPU-min a run under CI load (9.4 s a clock) | 4,607 to 4,949 CPU-s a run at tt (both decks), ss_cold and ff_hot: 18.0 to 19.3 s a clock, 246 to 253 time points and 53 to 58 rejected points a clock, 3.8 to 4.1 Newton iterations a point, 89 % of the time in device evaluation |
-| meas | 10 CPU-min a run | 883 to 1,680 s |
-| whole `.ci/run` on 8 cores | 60 min | 5,953 s (99 min) |
+| modulator, 256 clocks | 40 CPU-min a run under CI load (9.4 s a clock) | 4,252 to 4,398 CPU-s a run (tt, ss_cold, ss_hot, ff_hot; `signoff sim ... modulator`, five decks side by side): 16.6 to 17.2 s a clock, 250 to 253 time points and 56 to 59 rejected points a clock, 3.85 to 4.10 Newton iterations a point, 90 to 90 % of the time in device evaluation |
+| meas | 10 CPU-min a run | 782 to 1,459 s in the runs of 5b10e24 (tt, ss_cold, ss_hot, ff_hot sample 1) |
+| whole `.ci/run` on 8 cores | 60 min | 5,093 s (85 min) for the landing of 7916b7e; the run of 5b10e24 was stopped at 4,513 s |
 
 The budgets are not met. Device evaluation takes 89 % of a clock's CPU, about 10 us a MOS a Newton
 iteration, so the cost follows the iterations a clock times the MOS. KLU is in use. A 2.5 ns step
