@@ -67,7 +67,8 @@ latch a power-on preset. Its deck (`signoff sim signoff/rocca_tally.toml compara
 prints regen_tau_ps 26.3 / 125.3 / 70.0 / 23.0 and decision_ns 0.676 / 1.178 / 1.030 / 0.472 at tt
 / ss_cold / ss_hot / ff_hot, the middle comparator's offset 0.004 mV in place of about -0.1 mV, and
 kickback up to 0.16 mV. Decision at ss_hot is 30 ps over the 1 ns planned for it, because of the
-preset capacitors. With the final cell all four corners ran their 256 clocks in that run.
+preset capacitors. With the final cell every corner ran its 256 clocks in the whole-circuit runs
+named above.
 
 `make steps` ran every corner's whole circuit for 100 clocks under the second step sequence
 (reltol 1.5e-3, the clock 0.3 ns later) with the buffered latch before its preset, and all five
