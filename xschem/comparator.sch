@@ -102,13 +102,13 @@ C {devices/lab_pin.sym} 1180 -350 0 0 {name=l45 lab=sn}
 C {devices/lab_pin.sym} 1220 -380 0 1 {name=l46 lab=fp}
 C {devices/lab_pin.sym} 1220 -350 0 1 {name=l47 lab=VDD}
 C {devices/lab_pin.sym} 1220 -320 0 1 {name=l48 lab=sp}
-T {regeneration: 2x the first cut, 78 ps time constant at ss_hot} 1240 -410 0 0 0.2 0.2 {}
+T {regeneration: 2x the first cut, 70 ps time constant at ss_hot} 1240 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -350 0 0 {name=MP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -350 0 0 {name=l49 lab=sp}
 C {devices/lab_pin.sym} 1420 -380 0 1 {name=l50 lab=fn}
 C {devices/lab_pin.sym} 1420 -350 0 1 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 1420 -320 0 1 {name=l52 lab=sn}
-T {regeneration: 2x the first cut, 78 ps time constant at ss_hot} 1440 -410 0 0 0.2 0.2 {}
+T {regeneration: 2x the first cut, 70 ps time constant at ss_hot} 1440 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l57 lab=sn}
 C {devices/lab_pin.sym} 1220 -230 0 1 {name=l58 lab=sp}
@@ -149,7 +149,7 @@ T {buffers, set-reset latch and driver} 1800 -700 0 0 0.4 0.4 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1840 -600 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} 1800 -600 0 0 {name=l95 lab=sn}
 C {devices/lab_pin.sym} 1880 -600 0 1 {name=l96 lab=snb}
-T {buffer: sags 0.12 v at most while sn and sp rise together} 1800 -660 0 0 0.2 0.2 {}
+T {buffer: sags 71 mv at most while sn and sp rise together} 1800 -660 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1840 -450 0 0 {name=x6 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} 1800 -450 0 0 {name=l97 lab=sp}
 C {devices/lab_pin.sym} 1880 -450 0 1 {name=l98 lab=spb}
