@@ -71,11 +71,11 @@ preset capacitors. With the final cell every corner ran its 256 clocks in the wh
 named above.
 
 `make steps` ran every corner's whole circuit for 100 clocks under the second step sequence
-(reltol 1.5e-3, the clock 0.3 ns later) with the buffered latch before its preset, and all five
-decks completed: track 0.0237 / 0.179 / 0.0752 / 0.108 % at tt / ss_cold / ss_hot / ff_hot, main_tt
-0.0237 % at tt, power 3.00 mW at tt, at 282 to 305 time points and 18.6 to 21.3 CPU-s a clock. With
-the preset, copies of those decks were run only to 1.3 us, through the power-up and the first
-clocks, and completed.
+(reltol 1.5e-3, the clock 0.3 ns later) on the final circuit (commit b80a713), and all five decks
+completed: track 0.0237 / 0.179 / 0.0752 / 0.108 % at tt / ss_cold / ss_hot / ff_hot, main_tt
+0.0237 % at tt, power 3.00 mW at tt, at 284 to 304 time points and 18.8 to 21.7 CPU-s a clock with
+the five decks side by side. The same target gave the same figures before the hold latch had its
+preset.
 
 The slow-cold tracking error of earlier runs (2.90 %) was a signal-transfer gain of 0.86,
 because the inner node of each DAC unit reached VCM through too narrow a switch at ss_cold (see
