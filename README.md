@@ -153,7 +153,7 @@ that everything that failed is on the pending list.
 | D[6:0] | out | CMOS | thermometer code, valid 3 ns after CLK falls, sampled by the host on the rising edge |
 | TEST_EN | in | CMOS, asynchronous | test mode while high |
 | RST_N | in | CMOS, asynchronous assert | sequencer reset |
-| IREF | in | 2 nA drawn out of the pin | measurement reference current |
+| IREF | in | 2 nA drawn out of the pin, at most 1 pF on the pin | measurement reference current |
 | VREF_MEAS | in | 0.4 V | measurement threshold |
 | CNT_SDO, CNT_VALID | out | CMOS | count bits, MSB first, and their strobe |
 | TEST_DONE | out | CMOS | all sixteen counts sent |
@@ -191,6 +191,12 @@ unit.
 In normal mode the discharge switch holds VMEAS at VSS and sinks the isrc current, so isrc is
 never switched and entering test mode moves no bias node. The conversion goes on throughout.
 
+After power-up, isrc's input and cascode-bias nodes charge through its own 2 nA, so a sweep begun
+within 0.25 ms of power-up counts its first units with the wrong current. The host discards every
+such sweep. In a power-up transient of the isrc schematic (supply ramped over 1 us, 2 nA drawn
+from IREF with 1 pF on it, output held at VSS) the output current comes within 0.1 % of its final
+value 0.17 ms after the ramp at tt, 0.14 ms at ss_cold and 0.20 ms at ff_hot.
+
 Each unit's top plate reaches its two top-plate switches through a guarded plate-side switch.
 While a unit is measured, the shared follower guard_drive holds the guard's inner node and well
 at vmeas and lifts its gate about 0.3 V above, so the measured plate sees no lv junction, channel
@@ -199,9 +205,10 @@ or oxide under bias, and the leakage of the top-plate switches flows into the fo
 The host forms e'_j = a_j / a_spare - 1 on each side and corrects output level k by the summed
 estimates of the units that level switches. ngspice devices are silent in transient, so the
 count noise of a sweep is an estimate from .noise of the charge path (meas prints it): about 2.9
-counts rms at tt and 2.7 to 2.8 at ff_hot, 0.28 % rms on a single-sweep ratio, so about ten
+counts rms on each count at tt and 2.7 to 2.8 at ff_hot, so about 0.37 % rms on the ratio of two
+counts of a single sweep (sqrt(2) x 2.9 / 1105, the spare count of tt sample 1), and about ten
 averaged sweeps keep the ratio within 0.4 % at 3 sigma. The host averages the counts of at least
-16 sweeps before it forms e'_j.
+16 sweeps begun 0.25 ms or more after power-up before it forms e'_j.
 
 ## DAC array layout
 
