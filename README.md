@@ -206,9 +206,9 @@ The host forms e'_j = a_j / a_spare - 1 on each side and corrects output level k
 estimates of the units that level switches. ngspice devices are silent in transient, so the
 count noise of a sweep is an estimate from .noise of the charge path (meas prints it): about 2.9
 counts rms on each count at tt and 2.7 to 2.8 at ff_hot, so about 0.37 % rms on the ratio of two
-counts of a single sweep (sqrt(2) x 2.9 / 1105, the spare count of tt sample 1), and about ten
-averaged sweeps keep the ratio within 0.4 % at 3 sigma. The host averages the counts of at least
-16 sweeps begun 0.25 ms or more after power-up before it forms e'_j.
+counts of a single sweep (sqrt(2) x 2.9 / 1105, tt sample 1's spare count on the extracted
+array), and about ten averaged sweeps keep the ratio within 0.4 % at 3 sigma. The host averages
+the counts of at least 16 sweeps begun 0.25 ms or more after power-up before it forms e'_j.
 
 ## DAC array layout
 
