@@ -209,7 +209,7 @@ today, or what still has to come. Rows marked *open* stand in ``signoff/pending`
        device-load share; .ci/run prints its wall time. In the last whole run a clock cost 18.0 to
        19.3 CPU-s and CI took 5,953 s, against 9.4 CPU-s and 60 minutes (*open*).
    * - R17
-     - 1 pF on IREF: isrc's current is 37 nA 5 us after power-up and within 0.1 % only at
+     - 1 pF on IREF: isrc's current is 37 nA 5 us after power-up and within 0.1 % at
        0.17 ms (tt).
      - major
      - README: IREF at most 1 pF; sweeps begun within 0.25 ms discarded.

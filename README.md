@@ -125,7 +125,7 @@ in `signoff/pending` keeps the best figure.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem cells, compiles the sequencer, draws the array and runs the whole circuit at typical |
+| `make` | netlists the xschem cells, compiles the sequencer, draws the array and runs the whole circuit at typical; it prints the track, main_tt and power rows and then stops with an error, because `signoff sim` fails row agree, which has no value until the real-number model is built |
 | `make check` | runs the pytest suite and `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs every block deck at three crossings of the ranges outside the sign-off corners and writes `build/crossings.txt` |
 | `make meas-sweep` | counts all 16 units at every corner and mismatch sample, and one unit with the clock running through its whole ramp against its gated count; results in `build/meas_sweep.txt` |
